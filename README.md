@@ -1,0 +1,73 @@
+# kedge-slew-sizer
+
+kedge-slew-sizer designs the adaptive slew-rate matching detector of a CAN transceiver's bus driver on the IHP SG13G2 process. The detector is built from sg13_hv_nmos and sg13_hv_pmos transistors and rppd resistors, and it must meet its specification from 3.0 to 3.6 V and from -40 to 125 C.
+
+The Python tool `sizer` turns the design sizes into netlists of the detector's blocks. The K1 comparator is the first block it sizes. Layout scripts for KLayout draw each block, and `signoff` judges the netlists, layouts and testbenches against the specification in signoff/detector.limits.toml.
+
+## Set-up
+
+Two commands are used on a fresh machine, from the project's root:
+
+    make
+    make test
+
+`make` runs the main job: sizes to netlists, netlists to layouts, and then `signoff run signoff/detector.toml`. `make test` runs the tests. Both install what they use. The Python packages go into a virtual environment in .venv, made with `python3 -m venv` (Python 3.11 or newer) from the pinned versions in requirements.txt, and are installed again only when requirements.txt changes. A tool that is missing is installed from its Debian package with apt-get, which needs root.
+
+## Tools
+
+| command | used for | source when missing |
+|---|---|---|
+| python3 | `sizer` and the tests | none, must be on the machine |
+| ngspice | testbenches | Debian package ngspice |
+| klayout | layouts and the kit's DRC and LVS | Debian package klayout |
+| magic | extraction | none in Debian 13, must be on the machine |
+| netgen | LVS | Debian package netgen-lvs, linked as netgen |
+| signoff | sign-off | none, must be on the machine (/usr/local/bin/signoff) |
+
+The kit is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT defaults to /opt/pdk. The Makefile sets PDK=ihp-sg13g2 and points KLAYOUT_PATH at the kit's libs.tech/klayout.
+
+## Sign-off
+
+`signoff run signoff/detector.toml` runs every check and ends with a verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list signoff/pending, so the run exits 0 but the design is not signed off. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero. The report of the last run is build/signoff/detector/report.json, and `signoff help` describes the tool.
+
+## Sizes
+
+design/sizes.toml holds the sizes. A device table is named after the template's device (mos.m1 for XM1), and no other key is accepted.
+
+| table | key | unit | rule |
+|---|---|---|---|
+| [bias] | ibias | uA | greater than 0 |
+| [mos.NAME] | w | um | total width of all fingers, and w/ng at least 0.30 |
+| [mos.NAME] | l | um | at least 0.45 |
+| [mos.NAME] | ng | | fingers, integer of 1 or more |
+| [mos.NAME] | m | | multiplier, integer of 1 or more |
+| [res.NAME] | w | um | at least 0.50 |
+| [res.NAME] | l | um | greater than 0 |
+| [res.NAME] | b | | bends, integer of 0 or more |
+
+The 0.45 um length holds for both sg13_hv devices. The finger width of 0.30 um is the smallest that the kit's sg13_hv PCells draw, and the rppd width of 0.50 um is DRC rule Rppd.a.
+
+## Netlists
+
+The K1 netlist is written by `make netlist`, which runs:
+
+    .venv/bin/python -m sizer netlist [--sizes design/sizes.toml] [--template sizer/templates/k1.spice.j2] [--out netlist/k1.spice]
+
+The command renders the Jinja2 template with the sizes. It refuses a missing or garbled sizes file, a missing table or size, a size that breaks a rule above, and a key or table that the template never reads. Each problem is printed on stderr with its full key (for example `mos.m1.l`), the exit status is 1, and no netlist is written.
+
+netlist/k1.spice is committed. It must not be edited by hand, because CI rebuilds it and fails when the rebuilt file differs from the committed one.
+
+## Make targets
+
+| target | action |
+|---|---|
+| all | venv, netlist, layout, then `signoff run signoff/detector.toml` |
+| test | pytest on tests/, where collecting no test counts as a failure |
+| netlist | netlist/k1.spice from design/sizes.toml |
+| layout | build/gds/k1.gds from layout/k1.py |
+| lvs-kit | the kit's KLayout LVS on the layouts (layout/lvs_kit.sh) |
+| clean | removes build/ |
+
+## Continuous integration
+
+.ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make lvs-kit` and `signoff run signoff/detector.toml`. It then prints signoff/pending, its own wall time and the wall and CPU time of the sign-off run. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR.
