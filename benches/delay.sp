@@ -20,8 +20,8 @@ op
 let supply = v(vdd)
 let common = v(inn)
 let half = supply / 2
-let lo = common - 0.15
-let hi = common + 0.15
+let lo = common - 0.4
+let hi = common + 0.4
 set half = $&half
 set lo = $&lo
 set hi = $&hi

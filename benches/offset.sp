@@ -19,8 +19,8 @@ op
 let supply = v(vdd)
 let common = v(inn)
 let half = supply / 2
-let lo = common - 0.15
-let hi = common + 0.15
+let lo = common - 0.4
+let hi = common + 0.4
 set supply = $&supply
 set common = $&common
 set half = $&half

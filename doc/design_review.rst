@@ -1,0 +1,188 @@
+Design review
+=============
+
+The findings of the plan review (R1 to R15) and of the second review of the plan (D1 to D3) are
+tracked here. Each row gives the failing case, its severity, the fix, and the test or run that covers
+it. Where that test or run belongs to a block that is not built yet, the step of the plan that will
+bring it is named, and the item stays in signoff/pending until then.
+
+The steps are those of the plan: 1 K1, 2 sizing library, 3 front end, 4 back end and timed loop run,
+5 detector layout, 6 sequencer and trim algorithm, 7 driver, loop and lock point, 8 emission,
+power-down, model and datasheet.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The delay counters run away when htd is used with the sense of hsr. A CANH edge 1 ns late at
+       tt grows to a 51 ns gap after 16 decisions, because a higher delay code makes the edge
+       earlier.
+     - high
+     - The delay counters take the complement of htd.
+     - Step 6: Icarus test that one decision shrinks a gap of either sign for slew and delay and
+       both transition types. Step 7: loop_error at all seven corners. Not built yet.
+   * - R2
+     - Unequal dominant swings move the lock point, since a pulse width at a fixed threshold
+       measures slope. At sf 1.030 V against 0.986 V gives 1.6 trim steps of error.
+     - high
+     - The driver holds the swings within 1% at every corner. The sensitivity (0.28 ns per 1%) is
+       in the budget and will be in the datasheet.
+     - Step 4: risetime case with 5% unequal swings (swing_sensitivity row). Step 7: the loop
+       bench prints the swing mismatch. Not built yet.
+   * - R3
+     - dir and swap switched after the bus edge had begun, because TX reaches the sequencer 50 to
+       75 ns late, so htd was decided by the selector skew.
+     - medium
+     - dir and swap are set in the idle slot before the transition.
+     - Step 6: sequencer test that dir and swap never change within 900 ns after a TX edge.
+       Step 7: loop bench with TX asynchronous to the sequencer clock. Not built yet.
+   * - R4
+     - Charge left on the capacitors after reset or pd sends the first slew decision the wrong way
+       (0.1 V equals 6.4 ns of rise time).
+     - medium
+     - Both pairs are cleared at reset and at pd release, and the pair bookkeeping restarts with
+       swap 0.
+     - Steps 6 and 7: sequencer test of clear after pd, loop bench started with charged
+       capacitors. Not built yet.
+   * - R5
+     - The emission comparison included the acquisition, where the 16-code first step makes the
+       trimmed spectrum worse.
+     - medium
+     - FFT over transitions 33 to 48 of a 48-transition run, least difference over 1 to 300 MHz.
+     - Step 8: emission bench and a hand check of the FFT of a trapezoid pair. Not built yet.
+   * - R6
+     - The filter tau sensitivity was four times too low (0.64 ns per 1% of tau at 50 ns edges).
+       A 16 kOhm rppd at w 1 um matches to 0.32% and alone gives 0.21 ns.
+     - high
+     - rppd at w 3 um.
+     - Step 2: sizer tests of the sensitivity against a second simulation. Step 7: lock point
+       rows under mismatch. Not built yet.
+   * - R7
+     - One loop run takes far more than the planned CPU time (170 s for 300 devices over 32 us),
+       so CI could not end within 60 minutes on two cores.
+     - high
+     - A loop run is timed on the detector schematic before the loop bench is built, and CI is
+       held to 105 CPU-minutes.
+     - Step 4: timed loop run. The CI wall time of this step is in the closing note of each
+       landing.
+   * - R8
+     - Twenty samples cannot show 95% yield, and a 30-sample sigma reads up to 1.28 times low at
+       95% confidence.
+     - high
+     - K1 is sized for 1.5 mV of offset sigma (doc/k1.rst), against the limit of 2.0 mV. make
+       mc-full reports the Clopper-Pearson bound from 200 samples.
+     - Step 1: the K1 sizing and the k1_offset_sigma and k1_offset_3sigma rows at four corners
+       with 30 samples each (signoff run). Step 7: mc-full and tests of the bound at 4 and 5
+       failures of 200. Not built yet.
+   * - R9
+     - The swap cancels only the difference of the two K1 thresholds. Their common part moves the
+       lock point where the CANH and CANL edges differ in shape (+-5 mV gives +-0.39 ns).
+     - medium
+     - The threshold is held to 50 mV +- 10%.
+     - Step 1: k1_threshold row at four corners (signoff run, stretch). Step 7: lock point rows at
+       sf and fs. Not built yet.
+   * - R10
+     - The trim search does not always end in the one-step dither (25 to 32% of searches end with
+       a step of 2 or more).
+     - medium
+     - error_steps is taken on two frozen transitions after the 32nd, and the step doubles after
+       four decisions of one sign.
+     - Steps 6 and 7: Icarus test of the end state for the native mismatch at every corner, and
+       loop_error. Not built yet.
+   * - R11
+     - Two threshold voltages from two mirror outputs differ by 2% sigma, which gives 0.57 ns of
+       lock error that the swap cannot cancel.
+     - high
+     - Each K1 carries its own designed threshold, an offset current in one first-stage load, and
+       compares its filter node with voff directly.
+     - Step 1: offset bench in both polarities and both threshold states, and the k1_threshold row
+       (signoff run). Step 7: lock point rows. Not built yet.
+   * - R12
+     - Edges that the node does not make alone (acknowledge slot, lost arbitration, idle bus) are
+       measured as its own.
+     - high
+     - enable input from the protocol controller, seen output, pairs within 20 us, otherwise both
+       updates skipped and the pair cleared.
+     - Step 6: sequencer tests for a missing edge, a disabled measurement and a late second
+       measurement. Step 7: loop bench with a stuck bus. Not built yet.
+   * - R13
+     - 12 uA into 1 pF accumulates 2.70 V at 100 ns edges, past the headroom of the cascoded
+       source at ss and -40 C.
+     - medium
+     - 6 uA per 1 pF, so a pair ends at 1.35 V.
+     - Step 4: capacitor_slope row at 100 ns edges and ss_cold. Step 2: sizer compare of the
+       slope within 20%. Not built yet.
+   * - R14
+     - loop_yield had no Monte Carlo at ss_cold, and sf and fs only a nominal run.
+     - medium
+     - loop_yield at tt, ss_cold and ff_hot, loop_error at all seven corners, lock point under
+       mismatch at tt, sf and fs.
+     - Step 7: loop_yield, loop_error and lock point rows. Not built yet.
+   * - R15
+     - The power-down current counted the 10 uA reference, because pd pulled the iref diode gate
+       to vss while the reference still flowed.
+     - medium
+     - The reference outside the block is switched off by pd, so the pin carries no current. K1
+       pulls its ibias pin and its mirror gates to vss under pd, which is only correct with that
+       reference switched off.
+     - Step 8: supply bench checks the iref current under pd, powerdown_current row. Not built
+       yet.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The mean of the two polarity trip points of K1 cancels the offset together with the
+       threshold. With a threshold T and an offset O, the signal on the positive input trips at
+       T + O and the signal on the negative input at -(T + O), so the mean is zero for every K1.
+       The offset rows would pass for any mismatch, and k1_half_width could not be caught.
+     - high
+     - K1 has a test input, flip, that moves the threshold current to the other first-stage load,
+       so K1 trips at V+ - V- = T + O with flip low and at -T + O with flip high. The offset bench
+       reads V+ - V- at the trip in both flip states and both polarities. vos_mv is the mean of
+       the four readings (O) and threshold_mv is half the difference between the flip states (T).
+       flip is tied low in the detector.
+     - Step 1: offset bench in the signoff run, and fault k1_half_width, which must fail
+       k1_offset_3sigma. A schematic run with XM1 at half width read vos_mv of 91 to 97 mV at tt
+       (signoff sim offset --schematic --corner tt --samples 30).
+   * - D2
+     - seen stays high from an earlier transition, because the fired latches are reset only by
+       clear, which comes after the second measurement of a pair. A missing edge in the next
+       measurement is then accepted, and an old htd moves the delay code.
+     - medium
+     - The two fired latches are reset before every edge, once dir and swap have settled, by a
+       signal separate from clear. The sequencer checks seen after each measurement and drops the
+       pair where either fails.
+     - Steps 4 and 6: the delay latch and the sequencer carry this rule, with an Icarus test of a
+       missing pulse after a measurement that fired both paths. Not built yet.
+   * - D3
+     - The K1 threshold is an offset current over the gm of the input pair. The case expected a
+       fixed tail current to let gm fall by 1.5 times from -40 to 125 C, and the threshold to run
+       from 40 to 60 mV.
+     - medium
+     - None needed for this K1. Its threshold current and its tail current are copies of the same
+       10 uA reference, and the input pair runs in moderate inversion, where the simulated
+       threshold moves by far less than the case assumed. The detector's bias mirror must feed
+       K1 with copies of the fixed reference, so the condition under which the threshold was
+       signed off stays true.
+     - Step 1: k1_threshold row at tt, ss_hot, ff_cold and ss_cold on the extracted K1 (signoff
+       run, figures in doc/k1.rst). Step 3: the bias mirror feeds K1 as it is fed in the offset
+       bench.

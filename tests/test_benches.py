@@ -1,0 +1,80 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = ROOT / "tests" / "cases" / "offset" / "k1_standin.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_bench(tmp_path, bench, include=STANDIN, **params):
+    # the kit models are not needed by the stand-in, so the .lib lines go
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    text = (ROOT / "benches" / bench).read_text()
+    text = re.sub(r"(?m)^\.lib .*\n", "", text)
+    text = re.sub(r"(?m)^\.include .*$", f".include {include}", text)
+    extra = " ".join(f"{name}={value}" for name, value in params.items())
+    text = re.sub(r"(?m)^(Xdut .*)$", rf"\1 {extra}", text)
+    deck = tmp_path / bench
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("threshold, offset", [(50, 2.0), (50, -2.0), (45, 6.1), (55, -6.1)])
+def test_offset_reads_offset_and_threshold(tmp_path, threshold, offset):
+    figures, log = run_bench(tmp_path, "offset.sp", threshold=f"{threshold}m", offset=f"{offset}m")
+    assert figures["vos_mv"] == pytest.approx(offset, abs=0.02), log
+    assert figures["threshold_mv"] == pytest.approx(threshold, abs=0.02), log
+
+
+def test_offset_polarity_sign(tmp_path):
+    # a comparator whose own threshold does not move with flip has no threshold at all
+    figures, log = run_bench(tmp_path, "offset.sp", threshold="0", offset="3m")
+    assert figures["vos_mv"] == pytest.approx(3.0, abs=0.02), log
+    assert figures["threshold_mv"] == pytest.approx(0.0, abs=0.02), log
+
+
+def test_offset_without_trip_prints_nothing(tmp_path):
+    figures, log = run_bench(tmp_path, "offset.sp", threshold="0.6", offset="0")
+    assert "vos_mv" not in figures and "threshold_mv" not in figures, log
+
+
+def test_offset_without_netlist_prints_nothing(tmp_path):
+    figures, log = run_bench(tmp_path, "offset.sp", include=tmp_path / "missing.spice")
+    assert "vos_mv" not in figures, log
+
+
+def test_delay_against_rc(tmp_path):
+    # the stand-in output is an rc of tau plus the bench's 50 fF, crossing half supply at tau ln 2
+    tau = 10e-9
+    expected = (tau + tau / 10e-12 * 50e-15) * math.log(2) * 1e9
+    figures, log = run_bench(tmp_path, "delay.sp", tau="10n")
+    assert figures["rise_ns"] == pytest.approx(expected, abs=0.1), log
+    assert figures["fall_ns"] == pytest.approx(expected, abs=0.1), log
+
+
+@pytest.mark.parametrize("rise, fall", [(4e-9, 10e-9), (10e-9, 4e-9)])
+def test_delay_unequal_edges(tmp_path, rise, fall):
+    figures, log = run_bench(tmp_path, "delay.sp", tau_rise=rise, tau_fall=fall)
+    load = 1 + 50e-15 / 10e-12
+    assert figures["rise_ns"] == pytest.approx(rise * load * math.log(2) * 1e9, abs=0.1), log
+    assert figures["fall_ns"] == pytest.approx(fall * load * math.log(2) * 1e9, abs=0.1), log
+
+
+def test_delay_without_trip_prints_nothing(tmp_path):
+    figures, log = run_bench(tmp_path, "delay.sp", threshold="0.6")
+    assert "rise_ns" not in figures and "fall_ns" not in figures, log

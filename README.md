@@ -65,9 +65,14 @@ netlist/k1.spice is committed. It must not be edited by hand, because CI rebuild
 | test | pytest on tests/, where collecting no test counts as a failure |
 | netlist | netlist/k1.spice from design/sizes.toml |
 | layout | build/gds/k1.gds from layout/k1.py |
+| guard-ring | layout/checks/guard_ring.py on build/gds/k1.gds: the p+ ring around the K1 input pair is closed |
 | lvs-kit | the kit's KLayout LVS on the layouts (layout/lvs_kit.sh) |
 | clean | removes build/ |
 
 ## Continuous integration
 
-.ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make lvs-kit` and `signoff run signoff/detector.toml`. It then prints signoff/pending, its own wall time and the wall and CPU time of the sign-off run. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR.
+.ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make guard-ring`, `make lvs-kit` and `signoff run signoff/detector.toml`. It then prints signoff/pending, its own wall time and the wall and CPU time of the sign-off run. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR.
+
+## Documents
+
+doc/k1.rst is the reference page of the K1 comparator, with its hand calculations beside the measured figures. doc/design_review.rst lists the findings of the design reviews with the test or run that covers each.
