@@ -1,0 +1,395 @@
+import tomllib
+from pathlib import Path
+
+import pya
+
+SIZES = tomllib.loads(Path("design/sizes.toml").read_text())
+OUTPUT = Path("build/gds/k1.gds")
+
+GRID = 0.005
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal2": (10, 0),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "metal3_text": (30, 25),
+    "nwell": (31, 0),
+    "thickgateox": (44, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+}
+
+# rows and taps, in um
+DEVICE_GAP = 0.8
+SECTION_GAP = 3.0
+TAP_Y0, TAP_Y1 = -1.9, -1.12
+TAP_METAL = (-1.65, -1.37)
+TAP_PIN_Y = -1.51
+RING_WIDTH = TAP_Y1 - TAP_Y0
+RING_CLEARANCE = 1.2
+RING_TOP_CLEARANCE = 1.0
+CONT = 0.16
+CONT_PITCH = 0.5
+VIA = 0.19
+
+# gate contact below each finger
+GATE_CONT_Y = (-0.40, -0.24)
+GATE_POLY_Y0 = -0.47
+GATE_PAD_Y = (-0.49, -0.15)
+GATE_PIN_Y = -0.32
+
+# source and drain pads above each strip
+DIFF_PAD_BELOW, DIFF_PAD_ABOVE = 0.05, 0.30
+DIFF_PIN_ABOVE = 0.155
+
+# channel
+TRACK_PITCH = 0.45
+TRACK_WIDTH = 0.2
+STRAP_WIDTH = 0.2
+CHANNEL_MARGIN = 1.0
+
+PORTS = ["inp", "inn", "flip", "out", "ibias", "pd", "vdd", "vss"]
+
+NMOS, PMOS = "nmosHV", "pmosHV"
+
+# name, key, drain, gate, source
+LOWER_NMOS = [
+    ("XMBC", "mbc", "vbn", "ibias", "nb0"),
+    ("XMBB", "mbb", "nb0", "vbn", "vss"),
+    ("XMNP1", "mnp1", "np0", "vbn", "vss"),
+    ("XMNP2", "mnp2", "vcp", "ibias", "np0"),
+    ("XM3", "m3", "t1", "ibias", "t0"),
+    ("XM4", "m4", "t0", "vbn", "vss"),
+    ("XMOS", "mos", "os", "vbn", "vss"),
+    ("XMS1", "ms1", "x2", "flipb", "os"),
+    ("XMS2", "ms2", "x1", "flip", "os"),
+    ("XMFN", "mfn", "flipb", "flip", "vss"),
+    ("XM5", "m5", "f1", "x2", "t2"),
+    ("XM6", "m6", "f2", "x1", "t2"),
+    ("XM7", "m7", "t2", "ibias", "t3"),
+    ("XM8", "m8", "t3", "vbn", "vss"),
+]
+UPPER_NMOS = [
+    ("XM13", "m13", "m1b", "m1", "vss"),
+    ("XM14", "m14", "o2b", "m1", "vss"),
+    ("XM15", "m15", "m1", "ibias", "m1b"),
+    ("XM16", "m16", "o2", "ibias", "o2b"),
+    ("XMO1N", "mo1n", "o3", "o2", "vss"),
+    ("XMO2N", "mo2n", "out", "o3", "vss"),
+    ("XMPDN", "mpdn", "pdb", "pd", "vss"),
+    ("XMK1", "mk1", "vbn", "pd", "vss"),
+    ("XMK2", "mk2", "ibias", "pd", "vss"),
+    ("XMK5", "mk5", "o2", "pd", "vss"),
+]
+UPPER_PMOS = [
+    ("XMPC", "mpc", "vbp", "vcp", "pp0"),
+    ("XMPB", "mpb", "pp0", "vbp", "vdd"),
+    ("XMFP", "mfp", "flipb", "flip", "vdd"),
+    ("XM9", "m9", "f1", "vbp", "vdd"),
+    ("XM10", "m10", "f2", "vbp", "vdd"),
+    ("XM11", "m11", "m1", "vcp", "f1"),
+    ("XM12", "m12", "o2", "vcp", "f2"),
+    ("XMO1P", "mo1p", "o3", "o2", "vdd"),
+    ("XMO2P", "mo2p", "out", "o3", "vdd"),
+    ("XMPDP", "mpdp", "pdb", "pd", "vdd"),
+    ("XMK3", "mk3", "vbp", "pdb", "vdd"),
+    ("XMK4", "mk4", "vcp", "pdb", "vdd"),
+]
+# name, key, plus, minus
+RESISTORS = [
+    ("XRC", "rc", "ibias", "vbn"),
+    ("XRP", "rp", "vbp", "vcp"),
+    ("XR1", "r1", "vdd", "x1"),
+    ("XR2", "r2", "vdd", "x2"),
+]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def microns(value):
+    return f"{value:g}u"
+
+
+# shapes, instances and pins in a local frame, placed later under one transformation
+class Canvas:
+    def __init__(self):
+        self.boxes = []
+        self.instances = []
+        self.pins = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1))))
+
+    def place(self, cell, trans):
+        self.instances.append((cell, trans))
+
+    def pin(self, x, y, net):
+        self.pins.append((snap(x), snap(y), net))
+
+    def top(self):
+        edges = [box.top for _, box in self.boxes] + [y for _, y, _ in self.pins]
+        return max(edges)
+
+    def emit(self, layout, cell, trans):
+        for layer, box in self.boxes:
+            cell.shapes(layout.layer(*LAYERS[layer])).insert(box.transformed(trans))
+        for child, placement in self.instances:
+            cell.insert(pya.DCellInstArray(child.cell_index(), trans * placement))
+        return [(trans * pya.DPoint(x, y), net) for x, y, net in self.pins]
+
+
+def pcell(layout, name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"k1: no PCell {name} in SG13_dev; is KLAYOUT_PATH set to the kit?")
+    return cell
+
+
+def merged_boxes(layout, cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+    return sorted(boxes, key=lambda box: box.left)
+
+
+def cont_row(canvas, x0, x1, y):
+    count = int((x1 - x0 - CONT) / CONT_PITCH) + 1
+    start = (x0 + x1) / 2 - (count - 1) * CONT_PITCH / 2
+    for index in range(count):
+        x = snap(start + index * CONT_PITCH)
+        canvas.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+def cont_column(canvas, x, y0, y1):
+    count = int((y1 - y0 - CONT) / CONT_PITCH) + 1
+    start = (y0 + y1) / 2 - (count - 1) * CONT_PITCH / 2
+    for index in range(count):
+        y = snap(start + index * CONT_PITCH)
+        canvas.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+def mos(layout, canvas, x, kind, size, drain, gate, source):
+    device = pcell(layout, kind, w=microns(size["w"]), l=microns(size["l"]), ng=str(size["ng"]))
+    activ = device.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
+    width = activ.height()
+    strips = merged_boxes(layout, device, "metal1")
+    fingers = merged_boxes(layout, device, "gatpoly")
+    pads = []
+    for _ in range(size["m"]):
+        x0 = snap(x - activ.left)
+        canvas.place(device, pya.DTrans(x0, 0))
+        for index, strip in enumerate(strips):
+            center = x0 + strip.center().x
+            canvas.box("metal1", center - 0.145, width - DIFF_PAD_BELOW, center + 0.145, width + DIFF_PAD_ABOVE)
+            canvas.pin(center, width + DIFF_PIN_ABOVE, source if index % 2 == 0 else drain)
+        for finger in fingers:
+            center = x0 + finger.center().x
+            canvas.box("gatpoly", x0 + finger.left, GATE_POLY_Y0, x0 + finger.right, 0)
+            canvas.box("cont", center - CONT / 2, GATE_CONT_Y[0], center + CONT / 2, GATE_CONT_Y[1])
+            canvas.box("metal1", center - 0.145, GATE_PAD_Y[0], center + 0.145, GATE_PAD_Y[1])
+            pads.append(center)
+            if gate is not None:
+                canvas.pin(center, GATE_PIN_Y, gate)
+        right = snap(x0 + activ.right)
+        x = right + DEVICE_GAP
+    return right, width, pads
+
+
+def tap_strip(canvas, x0, x1, net):
+    canvas.box("activ", x0, TAP_Y0, x1, TAP_Y1)
+    if net == "vss":
+        canvas.box("psd", x0 - 0.18, TAP_Y0 - 0.18, x1 + 0.18, TAP_Y1 + 0.18)
+    canvas.box("metal1", x0 + 0.05, TAP_METAL[0], x1 - 0.05, TAP_METAL[1])
+    cont_row(canvas, x0 + 0.15, x1 - 0.15, TAP_PIN_Y)
+    pin_x = x0 + 0.4
+    canvas.box("metal1", pin_x - 0.145, TAP_PIN_Y - 0.175, pin_x + 0.145, TAP_PIN_Y + 0.175)
+    canvas.pin(pin_x, TAP_PIN_Y, net)
+
+
+def ring_side(canvas, left, bottom, right, top, overlap=0.0):
+    canvas.box("activ", left, bottom - overlap, right, top + overlap)
+    canvas.box("psd", left - 0.18, bottom - overlap - 0.18, right + 0.18, top + overlap + 0.18)
+    band = 0.14
+    if right - left > top - bottom:
+        y = (bottom + top) / 2
+        canvas.box("metal1", left + 0.05, y - band, right - 0.05, y + band)
+        cont_row(canvas, left + 0.15, right - 0.15, y)
+    else:
+        x = (left + right) / 2
+        canvas.box("metal1", x - band, bottom - overlap, x + band, top + overlap)
+        cont_column(canvas, x, bottom + 0.2, top - 0.2)
+
+
+def guard_ring(canvas, x0, y0, x1, y1):
+    outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
+    ring_side(canvas, outer[0], outer[1], outer[2], y0)
+    ring_side(canvas, outer[0], y1, outer[2], outer[3])
+    ring_side(canvas, outer[0], y0, x0, y1, overlap=0.3)
+    ring_side(canvas, x1, y0, outer[2], y1, overlap=0.3)
+    canvas.pin(x0 - RING_WIDTH / 2, y0 - RING_WIDTH / 2, "vss")
+
+
+def pair_cell(layout):
+    cell = layout.create_cell("k1_pair")
+    canvas = Canvas()
+    sizes = SIZES["mos"]
+    dummy = (dict(sizes["md"], m=1), "vss", None, "vss")
+    a_unit = (dict(sizes["m1"], m=1), "x1", "inp", "t1")
+    b_unit = (dict(sizes["m2"], m=1), "x2", "inn", "t1")
+    a_count, b_count, dummies = sizes["m1"]["m"], sizes["m2"]["m"], sizes["md"]["m"]
+    order = ([dummy] * (dummies // 2) + [a_unit] * (a_count // 2) + [b_unit] * b_count
+             + [a_unit] * (a_count - a_count // 2) + [dummy] * (dummies - dummies // 2))
+
+    x, height, dummy_gates = 0.0, 0.0, []
+    for size, drain, gate, source in order:
+        right, width, pads = mos(layout, canvas, x, NMOS, size, drain, gate, source)
+        if gate is None:
+            dummy_gates += pads
+        height = max(height, width)
+        x = right + DEVICE_GAP
+    right = x - DEVICE_GAP
+
+    canvas.box("thickgateox", -0.27, -0.52, right + 0.27, height + 0.52)
+    inner = (-RING_CLEARANCE, TAP_Y1, right + RING_CLEARANCE, height + RING_TOP_CLEARANCE)
+    guard_ring(canvas, *inner)
+
+    # dummy gates to the ring
+    for center in dummy_gates:
+        canvas.box("metal1", center - 0.14, TAP_METAL[0] + 0.05, center + 0.14, GATE_PAD_Y[1])
+
+    pins = canvas.emit(layout, cell, pya.DTrans())
+    return cell, pins, (inner[0] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
+
+
+def mos_section(layout, canvas, x, kind, devices):
+    start, height = x, 0.0
+    x += 1.0
+    for _, key, drain, gate, source in devices:
+        right, width, _ = mos(layout, canvas, x, kind, SIZES["mos"][key], drain, gate, source)
+        height = max(height, width)
+        x = right + DEVICE_GAP
+    right = x - DEVICE_GAP
+    canvas.box("thickgateox", start + 1.0 - 0.27, -0.52, right + 0.27, height + 0.52)
+    if kind == PMOS:
+        canvas.box("nwell", start - 0.62, TAP_Y0 - 0.62, right + 0.62, height + 0.62)
+        tap_strip(canvas, start, right, "vdd")
+    else:
+        tap_strip(canvas, start, right, "vss")
+    return right
+
+
+def resistor_section(layout, canvas, x):
+    for _, key, plus, minus in RESISTORS:
+        size = SIZES["res"][key]
+        body = pcell(layout, "rppd", w=microns(size["w"]), l=microns(size["l"]), b=str(size["b"]))
+        # turned so that the ends, or the near end for an even b, face the channel
+        turn = pya.DTrans(pya.DTrans.R180)
+        outline = body.dbbox().transformed(turn)
+        place = pya.DTrans(snap(x - outline.left), 0) * turn
+        canvas.place(body, place)
+        ends = [box.transformed(place) for box in merged_boxes(layout, body, "metal1")]
+        ends.sort(key=lambda box: (box.left, -box.top))
+        right = outline.right + place.disp.x - outline.left
+        points = [end.center() for end in ends]
+
+        # two ends in one column get the far one moved aside, so that their straps stay apart
+        if abs(points[0].x - points[1].x) < 0.6:
+            far = ends[1]
+            aside = snap(max(right, far.right) + 0.5)
+            canvas.box("metal1", far.left, far.bottom, aside + 0.145, far.top)
+            canvas.box("metal1", aside - 0.145, far.center().y - 0.175, aside + 0.145, far.center().y + 0.175)
+            points[1] = pya.DPoint(aside, far.center().y)
+            right = aside + 0.145
+
+        for point, net in zip(points, (minus, plus)):
+            canvas.pin(point.x, point.y, net)
+        x = snap(right + 1.0)
+    return x - 1.0
+
+
+def via_box(cell, layer, x, y):
+    half = VIA / 2
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(pya.DBox(x - half, y - half, x + half, y + half))
+
+
+def draw(cell, layer, x0, y0, x1, y1):
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(
+        pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def route(top, lower, upper, channel_y0):
+    # the upper row uses Metal4 straps, so that they never meet the Metal2 straps of the lower row
+    nets = sorted({net for _, net in lower + upper}, key=lambda net: (net not in PORTS, net))
+    tracks = {net: snap(channel_y0 + index * TRACK_PITCH) for index, net in enumerate(nets)}
+    half, end = STRAP_WIDTH / 2, VIA / 2 + 0.05
+
+    for point, net in lower:
+        y = tracks[net]
+        via_box(top, "via1", point.x, point.y)
+        draw(top, "metal2", point.x - half, point.y - end, point.x + half, y + end)
+        via_box(top, "via2", point.x, y)
+
+    for point, net in upper:
+        y = tracks[net]
+        via_box(top, "via1", point.x, point.y)
+        for layer in ("metal2", "metal3"):
+            draw(top, layer, point.x - 0.15, point.y - 0.25, point.x + 0.15, point.y + 0.25)
+        via_box(top, "via2", point.x, point.y)
+        via_box(top, "via3", point.x, point.y)
+        draw(top, "metal4", point.x - half, y - end, point.x + half, point.y + end)
+        via_box(top, "via3", point.x, y)
+
+    for net, y in tracks.items():
+        xs = [point.x for point, name in lower + upper if name == net]
+        left, right = min(xs) - end, max(xs) + end
+        if right - left < 1.0:
+            right = left + 1.0
+        draw(top, "metal3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        if net in PORTS:
+            text = pya.DText(net, pya.DTrans(snap(left + 0.2), y))
+            top.shapes(top.layout().layer(*LAYERS["metal3_text"])).insert(text)
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("k1")
+
+    # lower row
+    lower = Canvas()
+    pair, pair_pins, (ring_left, ring_right, ring_top) = pair_cell(layout)
+    pair_x = -ring_left
+    lower.place(pair, pya.DTrans(pair_x, 0))
+    lower.pins += [(snap(point.x + pair_x), snap(point.y), net) for point, net in pair_pins]
+    mos_section(layout, lower, snap(pair_x + ring_right + SECTION_GAP - 1.0), NMOS, LOWER_NMOS)
+    lower_pins = lower.emit(layout, top, pya.DTrans())
+
+    # upper row, mirrored
+    upper = Canvas()
+    x = mos_section(layout, upper, 0.0, PMOS, UPPER_PMOS)
+    x = resistor_section(layout, upper, snap(x + SECTION_GAP))
+    mos_section(layout, upper, snap(x + SECTION_GAP), NMOS, UPPER_NMOS)
+
+    # channel between the rows
+    channel_y0 = snap(max(ring_top, lower.top()) + CHANNEL_MARGIN)
+    track_count = len({net for _, _, net in lower.pins + upper.pins})
+    channel_y1 = channel_y0 + (track_count - 1) * TRACK_PITCH
+    upper_y = snap(channel_y1 + CHANNEL_MARGIN + upper.top())
+    upper_pins = upper.emit(layout, top, pya.DTrans(pya.DTrans.M0, pya.DVector(0, upper_y)))
+
+    route(top, lower_pins, upper_pins, channel_y0)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    box = top.dbbox()
+    print(f"k1: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um")
+
+
+main()

@@ -1,0 +1,91 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+PORTS = ["inp", "inn", "flip", "out", "ibias", "pd", "vdd", "vss"]
+
+
+def build(folder, sizes):
+    (folder / "design").mkdir(parents=True, exist_ok=True)
+    shutil.copy(sizes, folder / "design" / "sizes.toml")
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT), PDK="ihp-sg13g2")
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=folder,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    gds = folder / "build" / "gds" / "k1.gds"
+    assert gds.is_file(), result.stdout + result.stderr
+    return gds
+
+
+def netlist(folder, sizes):
+    out = folder / "k1.spice"
+    result = subprocess.run([sys.executable, "-m", "sizer", "netlist", "--sizes", str(sizes), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out
+
+
+def read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def activ_heights(layout, cell):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))) & db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+    return sorted(round(polygon.bbox().height() * layout.dbu, 3) for polygon in region.merged().each())
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("nominal"), ROOT / "design" / "sizes.toml")
+
+
+def test_cells_and_size(nominal):
+    layout = read(nominal)
+    top, pair = layout.cell("k1"), layout.cell("k1_pair")
+    assert top is not None and pair is not None
+    assert [inst.cell.name for inst in top.each_inst()].count("k1_pair") == 1
+    box = top.dbbox()
+    assert box.width() <= 150 and box.height() <= 150
+
+
+def test_ports_labelled_on_metal3(nominal):
+    layout = read(nominal)
+    top = layout.cell("k1")
+    metal = db.Region(top.shapes(layout.layer(30, 0)))
+    labels = {}
+    for shape in top.shapes(layout.layer(30, 25)).each():
+        if shape.is_text():
+            labels[shape.text.string] = shape.text.trans.disp
+    assert sorted(labels) == sorted(PORTS)
+    for name, point in labels.items():
+        assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
+
+
+def test_guard_ring_closed(nominal):
+    check = ROOT / "layout" / "checks" / "guard_ring.py"
+    result = subprocess.run([sys.executable, str(check), str(nominal)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_half_width_input_device_follows_sizes(tmp_path, write_sizes):
+    sizes = write_sizes({"mos.m1.w": 5})
+    layout = read(build(tmp_path, sizes))
+    heights = activ_heights(layout, layout.cell("k1_pair"))
+    assert heights == [5.0, 5.0, 10.0, 10.0, 10.0, 10.0]
+
+
+def test_kit_lvs_matches(tmp_path, nominal):
+    schematic = netlist(tmp_path, ROOT / "design" / "sizes.toml")
+    result = subprocess.run(["bash", str(ROOT / "layout" / "lvs_kit.sh"), str(nominal), str(schematic),
+                             str(tmp_path / "lvs")], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "netlists match" in result.stdout
