@@ -13,7 +13,6 @@ LAYERS = {
     "cont": (6, 0),
     "metal1": (8, 0),
     "metal2": (10, 0),
-    "psd": (14, 0),
     "via1": (19, 0),
     "via2": (29, 0),
     "metal3": (30, 0),
@@ -27,14 +26,14 @@ LAYERS = {
 # rows and taps, in um
 DEVICE_GAP = 0.8
 SECTION_GAP = 3.0
-TAP_Y0, TAP_Y1 = -1.9, -1.12
+TAP_Y1 = -1.12
 TAP_METAL = (-1.65, -1.37)
 TAP_PIN_Y = -1.51
-RING_WIDTH = TAP_Y1 - TAP_Y0
+TAP_MIN = 0.78
+TAP_METAL_INSET = 0.07
 RING_CLEARANCE = 1.2
 RING_TOP_CLEARANCE = 1.0
 CONT = 0.16
-CONT_PITCH = 0.5
 VIA = 0.19
 
 # gate contact below each finger
@@ -48,47 +47,56 @@ DIFF_PAD_BELOW, DIFF_PAD_ABOVE = 0.05, 0.30
 DIFF_PIN_ABOVE = 0.155
 
 # channel
-TRACK_PITCH = 0.45
+TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.2
 STRAP_WIDTH = 0.2
 CHANNEL_MARGIN = 1.0
 
 PORTS = ["inp", "inn", "flip", "out", "ibias", "pd", "vdd", "vss"]
 
+# channel tracks from the bottom, every moving net between two quiet ones
+TRACKS = [
+    "inp", "vss", "inn", "t0", "x1", "vbn", "x2", "ibias", "t1", "nb0", "os", "np0", "f1", "t3", "f2",
+    "vdd", "t2", "pp0", "m1", "vbp", "m1b", "vcp", "o2", "flip", "o2b", "pd", "o3", "flipb", "out", "pdb",
+]
+
 NMOS, PMOS = "nmosHV", "pmosHV"
 
 # name, key, drain, gate, source
 LOWER_NMOS = [
-    ("XMBC", "mbc", "vbn", "ibias", "nb0"),
-    ("XMBB", "mbb", "nb0", "vbn", "vss"),
-    ("XMNP1", "mnp1", "np0", "vbn", "vss"),
-    ("XMNP2", "mnp2", "vcp", "ibias", "np0"),
-    ("XM3", "m3", "t1", "ibias", "t0"),
-    ("XM4", "m4", "t0", "vbn", "vss"),
-    ("XMOS", "mos", "os", "vbn", "vss"),
     ("XMS1", "ms1", "x2", "flipb", "os"),
     ("XMS2", "ms2", "x1", "flip", "os"),
-    ("XMFN", "mfn", "flipb", "flip", "vss"),
     ("XM5", "m5", "f1", "x2", "t2"),
     ("XM6", "m6", "f2", "x1", "t2"),
     ("XM7", "m7", "t2", "ibias", "t3"),
     ("XM8", "m8", "t3", "vbn", "vss"),
+    ("XM3", "m3", "t1", "ibias", "t0"),
+    ("XM4", "m4", "t0", "vbn", "vss"),
+    ("XMOS", "mos", "os", "vbn", "vss"),
+    ("XMFN", "mfn", "flipb", "flip", "vss"),
+    ("XMBC", "mbc", "vbn", "ibias", "nb0"),
+    ("XMBB", "mbb", "nb0", "vbn", "vss"),
+    ("XMNP1", "mnp1", "np0", "vbn", "vss"),
+    ("XMNP2", "mnp2", "vcp", "ibias", "np0"),
 ]
 UPPER_NMOS = [
-    ("XM13", "m13", "m1b", "m1", "vss"),
-    ("XM14", "m14", "o2b", "m1", "vss"),
-    ("XM15", "m15", "m1", "ibias", "m1b"),
-    ("XM16", "m16", "o2", "ibias", "o2b"),
     ("XMO1N", "mo1n", "o3", "o2", "vss"),
     ("XMO2N", "mo2n", "out", "o3", "vss"),
+    ("XMK5", "mk5", "o2", "pd", "vss"),
+    ("XM16", "m16", "o2", "ibias", "o2b"),
+    ("XM14", "m14", "o2b", "m1", "vss"),
+    ("XM13", "m13", "m1b", "m1", "vss"),
+    ("XM15", "m15", "m1", "ibias", "m1b"),
     ("XMPDN", "mpdn", "pdb", "pd", "vss"),
     ("XMK1", "mk1", "vbn", "pd", "vss"),
     ("XMK2", "mk2", "ibias", "pd", "vss"),
-    ("XMK5", "mk5", "o2", "pd", "vss"),
 ]
 UPPER_PMOS = [
     ("XMPC", "mpc", "vbp", "vcp", "pp0"),
     ("XMPB", "mpb", "pp0", "vbp", "vdd"),
+    ("XMK3", "mk3", "vbp", "pdb", "vdd"),
+    ("XMK4", "mk4", "vcp", "pdb", "vdd"),
+    ("XMPDP", "mpdp", "pdb", "pd", "vdd"),
     ("XMFP", "mfp", "flipb", "flip", "vdd"),
     ("XM9", "m9", "f1", "vbp", "vdd"),
     ("XM10", "m10", "f2", "vbp", "vdd"),
@@ -96,9 +104,6 @@ UPPER_PMOS = [
     ("XM12", "m12", "o2", "vcp", "f2"),
     ("XMO1P", "mo1p", "o3", "o2", "vdd"),
     ("XMO2P", "mo2p", "out", "o3", "vdd"),
-    ("XMPDP", "mpdp", "pdb", "pd", "vdd"),
-    ("XMK3", "mk3", "vbp", "pdb", "vdd"),
-    ("XMK4", "mk4", "vcp", "pdb", "vdd"),
 ]
 # name, key, plus, minus
 RESISTORS = [
@@ -158,22 +163,6 @@ def merged_boxes(layout, cell, layer):
     return sorted(boxes, key=lambda box: box.left)
 
 
-def cont_row(canvas, x0, x1, y):
-    count = int((x1 - x0 - CONT) / CONT_PITCH) + 1
-    start = (x0 + x1) / 2 - (count - 1) * CONT_PITCH / 2
-    for index in range(count):
-        x = snap(start + index * CONT_PITCH)
-        canvas.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-
-
-def cont_column(canvas, x, y0, y1):
-    count = int((y1 - y0 - CONT) / CONT_PITCH) + 1
-    start = (y0 + y1) / 2 - (count - 1) * CONT_PITCH / 2
-    for index in range(count):
-        y = snap(start + index * CONT_PITCH)
-        canvas.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-
-
 def mos(layout, canvas, x, kind, size, drain, gate, source):
     device = pcell(layout, kind, w=microns(size["w"]), l=microns(size["l"]), ng=str(size["ng"]))
     activ = device.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
@@ -201,38 +190,54 @@ def mos(layout, canvas, x, kind, size, drain, gate, source):
     return right, width, pads
 
 
-def tap_strip(canvas, x0, x1, net):
-    canvas.box("activ", x0, TAP_Y0, x1, TAP_Y1)
-    if net == "vss":
-        canvas.box("psd", x0 - 0.18, TAP_Y0 - 0.18, x1 + 0.18, TAP_Y1 + 0.18)
-    canvas.box("metal1", x0 + 0.05, TAP_METAL[0], x1 - 0.05, TAP_METAL[1])
-    cont_row(canvas, x0 + 0.15, x1 - 0.15, TAP_PIN_Y)
-    pin_x = x0 + 0.4
-    canvas.box("metal1", pin_x - 0.145, TAP_PIN_Y - 0.175, pin_x + 0.145, TAP_PIN_Y + 0.175)
-    canvas.pin(pin_x, TAP_PIN_Y, net)
+def tap(layout, canvas, kind, x, y, w, l):
+    cell = pcell(layout, kind, w=microns(snap(w)), l=microns(snap(l)))
+    canvas.place(cell, pya.DTrans(snap(x), snap(y)))
 
 
-def ring_side(canvas, left, bottom, right, top, overlap=0.0):
-    canvas.box("activ", left, bottom - overlap, right, top + overlap)
-    canvas.box("psd", left - 0.18, bottom - overlap - 0.18, right + 0.18, top + overlap + 0.18)
-    band = 0.14
-    if right - left > top - bottom:
-        y = (bottom + top) / 2
-        canvas.box("metal1", left + 0.05, y - band, right - 0.05, y + band)
-        cont_row(canvas, left + 0.15, right - 0.15, y)
-    else:
-        x = (left + right) / 2
-        canvas.box("metal1", x - band, bottom - overlap, x + band, top + overlap)
-        cont_column(canvas, x, bottom + 0.2, top - 0.2)
+def tap_strip(layout, canvas, x0, x1, net, key):
+    size = SIZES["tap"][key]
+    if size["w"] > x1 - x0 + 1e-9:
+        raise RuntimeError(f"k1: tap.{key}.w = {size['w']:g} um is longer than its section ({x1 - x0:g} um)")
+    bottom = TAP_Y1 - size["l"]
+    tap(layout, canvas, "ptap1" if net == "vss" else "ntap1", x0, bottom, size["w"], size["l"])
+    canvas.pin(x0 + 0.4, TAP_PIN_Y, net)
+    return bottom
 
 
-def guard_ring(canvas, x0, y0, x1, y1):
-    outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
-    ring_side(canvas, outer[0], outer[1], outer[2], y0)
-    ring_side(canvas, outer[0], y1, outer[2], outer[3])
-    ring_side(canvas, outer[0], y0, x0, y1, overlap=0.3)
-    ring_side(canvas, x1, y0, outer[2], y1, overlap=0.3)
-    canvas.pin(x0 - RING_WIDTH / 2, y0 - RING_WIDTH / 2, "vss")
+# the kit's LVS takes the closed ring for one ptap1 with the area band times centre line and
+# twice the centre line for perimeter, so tap.ring is the rectangle of that area and perimeter
+def ring_band(size):
+    w, l = size["w"], size["l"]
+    band = snap(w * l / (w + l))
+    if abs(band * (w + l) - w * l) > 1e-6 or band < TAP_MIN:
+        raise RuntimeError(f"k1: tap.ring gives a band of {w * l / (w + l):g} um, "
+                           f"not a multiple of {GRID:g} um of at least {TAP_MIN:g} um")
+    return band, w + l
+
+
+def guard_ring(layout, canvas, x0, y0, x1, y1):
+    band, length = ring_band(SIZES["tap"]["ring"])
+
+    # the centre line beyond what the pair needs widens the ring to the right
+    extra = (length - 2 * (x1 - x0 + y1 - y0) - 4 * band) / 2
+    if extra < -1e-9 or abs(extra - snap(extra)) > 1e-6:
+        raise RuntimeError(f"k1: tap.ring centre line of {length:g} um does not fit the pair "
+                           f"(it needs {length - 2 * extra:g} um or more, in steps of {2 * GRID:g} um)")
+    x1 = snap(x1 + extra)
+
+    outer = (x0 - band, y0 - band, x1 + band, y1 + band)
+    tap(layout, canvas, "ptap1", outer[0], outer[1], outer[2] - outer[0], band)
+    tap(layout, canvas, "ptap1", outer[0], y1, outer[2] - outer[0], band)
+    tap(layout, canvas, "ptap1", outer[0], y0, band, y1 - y0)
+    tap(layout, canvas, "ptap1", x1, y0, band, y1 - y0)
+
+    # the metal of two taps ends too close at each joint, so a strap as wide as the
+    # taps' own metal runs the length of each side
+    for left in (outer[0], x1):
+        canvas.box("metal1", left + TAP_METAL_INSET, outer[1] + 0.1, left + band - TAP_METAL_INSET, outer[3] - 0.1)
+    canvas.pin(x0 - band / 2, y0 - band / 2, "vss")
+    return outer
 
 
 def pair_cell(layout):
@@ -257,17 +262,17 @@ def pair_cell(layout):
 
     canvas.box("thickgateox", -0.27, -0.52, right + 0.27, height + 0.52)
     inner = (-RING_CLEARANCE, TAP_Y1, right + RING_CLEARANCE, height + RING_TOP_CLEARANCE)
-    guard_ring(canvas, *inner)
+    outer = guard_ring(layout, canvas, *inner)
 
     # dummy gates to the ring
     for center in dummy_gates:
         canvas.box("metal1", center - 0.14, TAP_METAL[0] + 0.05, center + 0.14, GATE_PAD_Y[1])
 
     pins = canvas.emit(layout, cell, pya.DTrans())
-    return cell, pins, (inner[0] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
+    return cell, pins, (outer[0], outer[2], outer[3])
 
 
-def mos_section(layout, canvas, x, kind, devices):
+def mos_section(layout, canvas, x, kind, devices, tap_key):
     start, height = x, 0.0
     x += 1.0
     for _, key, drain, gate, source in devices:
@@ -277,10 +282,10 @@ def mos_section(layout, canvas, x, kind, devices):
     right = x - DEVICE_GAP
     canvas.box("thickgateox", start + 1.0 - 0.27, -0.52, right + 0.27, height + 0.52)
     if kind == PMOS:
-        canvas.box("nwell", start - 0.62, TAP_Y0 - 0.62, right + 0.62, height + 0.62)
-        tap_strip(canvas, start, right, "vdd")
+        bottom = tap_strip(layout, canvas, start, right, "vdd", tap_key)
+        canvas.box("nwell", start - 0.62, bottom - 0.62, right + 0.62, height + 0.62)
     else:
-        tap_strip(canvas, start, right, "vss")
+        tap_strip(layout, canvas, start, right, "vss", tap_key)
     return right
 
 
@@ -325,7 +330,10 @@ def draw(cell, layer, x0, y0, x1, y1):
 
 def route(top, lower, upper, channel_y0):
     # the upper row uses Metal4 straps, so that they never meet the Metal2 straps of the lower row
-    nets = sorted({net for _, net in lower + upper}, key=lambda net: (net not in PORTS, net))
+    nets = {net for _, net in lower + upper}
+    if nets != set(TRACKS):
+        raise SystemExit(f"k1: nets without a track: {sorted(nets - set(TRACKS))}, tracks without a net: {sorted(set(TRACKS) - nets)}")
+    nets = TRACKS
     tracks = {net: snap(channel_y0 + index * TRACK_PITCH) for index, net in enumerate(nets)}
     half, end = STRAP_WIDTH / 2, VIA / 2 + 0.05
 
@@ -368,14 +376,14 @@ def main():
     pair_x = -ring_left
     lower.place(pair, pya.DTrans(pair_x, 0))
     lower.pins += [(snap(point.x + pair_x), snap(point.y), net) for point, net in pair_pins]
-    mos_section(layout, lower, snap(pair_x + ring_right + SECTION_GAP - 1.0), NMOS, LOWER_NMOS)
+    mos_section(layout, lower, snap(pair_x + ring_right + SECTION_GAP - 1.0), NMOS, LOWER_NMOS, "lower")
     lower_pins = lower.emit(layout, top, pya.DTrans())
 
     # upper row, mirrored
     upper = Canvas()
-    x = mos_section(layout, upper, 0.0, PMOS, UPPER_PMOS)
-    x = resistor_section(layout, upper, snap(x + SECTION_GAP))
-    mos_section(layout, upper, snap(x + SECTION_GAP), NMOS, UPPER_NMOS)
+    x = resistor_section(layout, upper, 0.0)
+    x = mos_section(layout, upper, snap(x + SECTION_GAP), PMOS, UPPER_PMOS, "well")
+    mos_section(layout, upper, snap(x + SECTION_GAP), NMOS, UPPER_NMOS, "upper")
 
     # channel between the rows
     channel_y0 = snap(max(ring_top, lower.top()) + CHANNEL_MARGIN)

@@ -36,12 +36,16 @@ awk '
         if (text !~ /^[0-9.]+u$/) { bad = bad " " text; return 0 }
         return substr(text, 1, length(text) - 1) + 0
     }
-    /^[Xx]/ {
-        for (field = 2; field <= NF; field++) {
-            model = tolower($field)
-            if (model ~ /^sg13_(hv|lv)_(nmos|pmos)$/) { $0 = "M" substr($0, 2); break }
-            if (model == "rppd") { $0 = "R" substr($0, 2); resistor = 1; break }
-        }
+    function find_model(    field) {
+        for (field = 2; field <= NF; field++)
+            if (tolower($field) ~ /^(sg13_(hv|lv)_(nmos|pmos)|rppd|ptap1|ntap1)$/) return field
+        return 0
+    }
+
+    /^[Xx]/ && (at = find_model()) {
+        model = tolower($at)
+        if (model ~ /mos$/) $0 = "M" substr($0, 2)
+        else { $0 = "R" substr($0, 2); resistor = (model == "rppd") }
     }
     resistor {
         width = ""; length_at = 0; bends = 0; spacing = 0

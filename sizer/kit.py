@@ -12,5 +12,10 @@ HV_MIN_FINGER_WIDTH = 0.30
 # (libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc)
 RPPD_MIN_WIDTH = 0.50
 
+# ptap1 and ntap1 width and length, in um, ptap1_minLW and ntap1_minLW in
+# sg13g2_tech.json. The PCells widen a smaller tap, so the layout would no longer
+# match the netlist.
+TAP_MIN_SIZE = 0.78
+
 # sizes are compared with this margin so that 0.45 written in TOML meets 0.45
 MARGIN = 1e-9

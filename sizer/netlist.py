@@ -15,6 +15,7 @@ DEFAULT_OUT = "netlist/k1.spice"
 DEVICE_FIELDS = {
     "mos": ("w", "l", "ng", "m"),
     "res": ("w", "l", "b"),
+    "tap": ("w", "l"),
 }
 BIAS_FIELDS = ("ibias",)
 
@@ -114,6 +115,12 @@ def check_res(problems, key, table):
         check_count(problems, f"{key}.b", table["b"], "bend count", 0)
 
 
+def check_tap(problems, key, table):
+    for field, what in (("w", "width"), ("l", "length")):
+        if field in table and check_positive(problems, f"{key}.{field}", table[field], what):
+            check_minimum(problems, f"{key}.{field}", table[field], kit.TAP_MIN_SIZE, "ptap1 and ntap1 minimum")
+
+
 def check_sizes(sizes, problems):
     for group, content in sizes.items():
         if group == "bias":
@@ -129,7 +136,7 @@ def check_sizes(sizes, problems):
 
         if group not in DEVICE_FIELDS:
             kind = "table" if isinstance(content, dict) else "key"
-            problems.add(group, f"unknown {kind} (allowed: bias, mos, res)")
+            problems.add(group, f"unknown {kind} (allowed: bias, {', '.join(DEVICE_FIELDS)})")
             continue
         if not isinstance(content, dict):
             problems.add(group, "must be a table of devices")
@@ -146,8 +153,10 @@ def check_sizes(sizes, problems):
                     problems.add(f"{key}.{field}", f"unknown key (allowed: {', '.join(fields)})")
             if group == "mos":
                 check_mos(problems, key, table)
-            else:
+            elif group == "res":
                 check_res(problems, key, table)
+            else:
+                check_tap(problems, key, table)
 
 
 # rendering

@@ -70,6 +70,27 @@ def test_ports_labelled_on_metal3(nominal):
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
 
 
+def test_diffusion_comes_from_pcells(nominal):
+    layout = read(nominal)
+    for name in ("k1", "k1_pair"):
+        assert layout.cell(name).shapes(layout.layer(1, 0)).is_empty(), name
+    names = [inst.cell.name for name in ("k1", "k1_pair") for inst in layout.cell(name).each_inst()]
+    assert sum(name.startswith("ptap1") for name in names) == 6
+    assert sum(name.startswith("ntap1") for name in names) == 1
+
+
+def test_ring_that_does_not_fit_is_refused(tmp_path, write_sizes):
+    sizes = write_sizes({"tap.ring.w": 31.2, "tap.ring.l": 0.8})
+    (tmp_path / "design").mkdir()
+    shutil.copy(sizes, tmp_path / "design" / "sizes.toml")
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT), PDK="ihp-sg13g2")
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "does not fit the pair" in result.stdout + result.stderr
+    assert not (tmp_path / "build" / "gds" / "k1.gds").exists()
+
+
 def test_guard_ring_closed(nominal):
     check = ROOT / "layout" / "checks" / "guard_ring.py"
     result = subprocess.run([sys.executable, str(check), str(nominal)], capture_output=True, text=True, timeout=120)
@@ -89,3 +110,5 @@ def test_kit_lvs_matches(tmp_path, nominal):
                              str(tmp_path / "lvs")], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "netlists match" in result.stdout
+    extracted = (tmp_path / "lvs" / "k1_extracted.cir").read_text().lower().split()
+    assert extracted.count("ptap1") == 1 and extracted.count("ntap1") == 1

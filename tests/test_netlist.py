@@ -23,15 +23,18 @@ def test_renders_device_lines(write_sizes, tmp_path, capsys):
         "mos.m1": {"w": 10, "l": 4, "ng": 1, "m": 2},
         "mos.m4": {"w": 4.2, "l": 2, "ng": 2, "m": 1},
         "res.rc": {"w": 0.5, "l": 24, "b": 1},
+        "tap.lower": {"w": 40, "l": 0.8},
     })
     out = tmp_path / "k1.spice"
     status, err = render(sizes, out, capsys)
     assert status == 0, err
 
     lines = out.read_text().splitlines()
-    assert "XM1 x1 inp t1 vss sg13_hv_nmos w=10u l=4u ng=1 m=2" in lines
-    assert "XM4 t0 vbn vss vss sg13_hv_nmos w=4.2u l=2u ng=2 m=1" in lines
-    assert "XRC ibias vbn vss rppd w=0.5u l=24u b=1" in lines
+    assert "XM1 x1 inp t1 sub sg13_hv_nmos w=10u l=4u ng=1 m=2" in lines
+    assert "XM4 t0 vbn vss sub sg13_hv_nmos w=4.2u l=2u ng=2 m=1" in lines
+    assert "XRC ibias vbn sub rppd w=0.5u l=24u b=1" in lines
+    assert "XLOWER vss sub ptap1 w=40u l=0.8u" in lines
+    assert "XWELL vdd nwell ntap1 w=29.66u l=1u" in lines
     assert lines[-1] == ".ends"
 
     subckt = lines.index(".subckt k1 inp inn flip out ibias pd vdd vss")
@@ -64,10 +67,12 @@ def test_command_line_defaults(tmp_path):
 # limits, both sides
 
 @pytest.mark.parametrize("changes, line", [
-    ({"mos.ms1.l": 0.45}, "XMS1 x2 flipb os vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1"),
-    ({"mos.m4.w": 0.6, "mos.m4.ng": 2}, "XM4 t0 vbn vss vss sg13_hv_nmos w=0.6u l=2u ng=2 m=1"),
-    ({"res.rc.w": 0.5}, "XRC ibias vbn vss rppd w=0.5u l=24u b=1"),
-    ({"res.rc.b": 0}, "XRC ibias vbn vss rppd w=0.5u l=24u b=0"),
+    ({"mos.ms1.l": 0.45}, "XMS1 x2 flipb os sub sg13_hv_nmos w=1u l=0.45u ng=1 m=1"),
+    ({"mos.m4.w": 0.6, "mos.m4.ng": 2}, "XM4 t0 vbn vss sub sg13_hv_nmos w=0.6u l=2u ng=2 m=1"),
+    ({"res.rc.w": 0.5}, "XRC ibias vbn sub rppd w=0.5u l=24u b=1"),
+    ({"res.rc.b": 0}, "XRC ibias vbn sub rppd w=0.5u l=24u b=0"),
+    ({"tap.upper.w": 0.78}, "XUPPER vss sub ptap1 w=0.78u l=0.78u"),
+    ({"tap.well.l": 0.78}, "XWELL vdd nwell ntap1 w=29.66u l=0.78u"),
 ])
 def test_accepts_sizes_at_the_limit(write_sizes, tmp_path, capsys, changes, line):
     out = tmp_path / "k1.spice"
@@ -98,6 +103,17 @@ def test_accepts_sizes_at_the_limit(write_sizes, tmp_path, capsys, changes, line
     ({"mos.ms1.l": 0.449}, "mos.ms1.l: 0.449 um is below the sg13_hv minimum length"),
     ({"mos.m4.w": 0.59, "mos.m4.ng": 2}, "mos.m4.w: finger width w/ng = 0.295 um is below"),
     ({"res.rc.w": 0.499}, "res.rc.w: 0.499 um is below the rppd minimum width"),
+    ({"tap.ring.l": DELETE}, "tap.ring.l: missing size"),
+    ({"tap.well": DELETE}, "tap.well: missing device table"),
+    ({"tap": DELETE}, "tap: missing table"),
+    ({"tap.ring.w": "97u"}, "tap.ring.w: width must be a number"),
+    ({"tap.ring.w": True}, "tap.ring.w: width must be a number"),
+    ({"tap.lower.l": 0}, "tap.lower.l: length must be positive"),
+    ({"tap.upper.w": -27.7}, "tap.upper.w: width must be positive"),
+    ({"tap.ring.b": 1}, "tap.ring.b: unknown key (allowed: w, l)"),
+    ({"tap.edge": {"w": 1, "l": 1}}, "tap.edge: unknown table"),
+    ({"tap.upper.w": 0.779}, "tap.upper.w: 0.779 um is below the ptap1 and ntap1 minimum of 0.78 um"),
+    ({"tap.well.l": 0.779}, "tap.well.l: 0.779 um is below the ptap1 and ntap1 minimum of 0.78 um"),
 ])
 def test_refuses_bad_sizes(write_sizes, tmp_path, capsys, changes, message):
     out = tmp_path / "k1.spice"

@@ -44,8 +44,12 @@ design/sizes.toml holds the sizes. A device table is named after the template's 
 | [res.NAME] | w | um | at least 0.50 |
 | [res.NAME] | l | um | greater than 0 |
 | [res.NAME] | b | | bends, integer of 0 or more |
+| [tap.NAME] | w | um | at least 0.78 |
+| [tap.NAME] | l | um | at least 0.78 |
 
-The 0.45 um length holds for both sg13_hv devices. The finger width of 0.30 um is the smallest that the kit's sg13_hv PCells draw, and the rppd width of 0.50 um is DRC rule Rppd.a.
+The 0.45 um length holds for both sg13_hv devices. The finger width of 0.30 um is the smallest that the kit's sg13_hv PCells draw, and the rppd width of 0.50 um is DRC rule Rppd.a. The 0.78 um is the smallest ptap1 or ntap1 that the kit's PCells draw.
+
+The tap tables size the substrate and well ties, which are ptap1 and ntap1 PCells in the layout. tap.lower and tap.upper are the ptap1 strips under the NMOS sections of the lower and upper rows, and tap.well is the ntap1 strip in the n-well of the PMOS section. A strip may not be longer than its section. tap.ring is the closed ptap1 ring around the input pair. The kit's LVS reads the ring as one ptap1, so its w and l are those of the rectangle with the ring's area and perimeter. The ring's band is then w·l/(w + l) wide and its centre line is w + l long. The band must be a multiple of 5 nm and at least 0.78 um, and the centre line must be a multiple of 10 nm and long enough for the pair. k1.py widens the ring to that length and stops with an error when either condition fails.
 
 ## Netlists
 
@@ -66,7 +70,7 @@ netlist/k1.spice is committed. It must not be edited by hand, because CI rebuild
 | netlist | netlist/k1.spice from design/sizes.toml |
 | layout | build/gds/k1.gds from layout/k1.py |
 | guard-ring | layout/checks/guard_ring.py on build/gds/k1.gds: the p+ ring around the K1 input pair is closed |
-| lvs-kit | the kit's KLayout LVS on the layouts (layout/lvs_kit.sh) |
+| lvs-kit | the kit's KLayout LVS on the layouts (layout/lvs_kit.sh), with ptap1 and ntap1 compared as devices |
 | clean | removes build/ |
 
 ## Continuous integration
