@@ -16,6 +16,8 @@ Xdut inp inn flip out ibias pd vdd vss k1
 
 .control
 op
+let supply_ua = -i(vdd) * 1e6
+print supply_ua
 let supply = v(vdd)
 let common = v(inn)
 let half = supply / 2

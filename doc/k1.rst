@@ -22,7 +22,7 @@ trips at -T + O. flip is a test input and is tied low in the detector.
 The second stage is an nmos pair XM5 and XM6 driven by the first-stage outputs, with pmos sources
 XM9 and XM10, pmos cascodes XM11 and XM12, and a cascoded nmos mirror XM13 to XM16 that folds the
 two branches into the single-ended node o2. The cascoded mirror keeps the drain voltages of XM13 and
-XM14 equal, so the second stage adds no systematic offset (a plain mirror gave 0.75 mV). Two
+XM14 equal, so the second stage adds no systematic offset. Two
 inverters buffer o2 to out.
 
 The bias cell is a self-biased cascode. The reference flows through XRC (25 kOhm) into XMBC and
@@ -106,6 +106,37 @@ The sizes are kept in design/sizes.toml, and netlist/k1.spice is generated from 
      - nmos
      - 4 / 4
      - folded mirror
+
+Current
+-------
+
+K1 draws its current from vdd in four branches: the 10 uA reference through XMBC and XMBB, the
+10 uA of the pmos bias branch, the first stage with its 20 uA tail and the 3.9 uA threshold current
+through the loads, and the two folded sources of 10.5 uA each. The sum is 65 uA, reference included.
+The offset bench prints the same figure as supply_ua from its operating point (row k1_current).
+
+Layout
+------
+
+The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, ptap1,
+ntap1), with every size read from design/sizes.toml. The cell is 81.8 um x 96.8 um, as make layout prints it.
+
+The lower row holds the input pair in its own cell, k1_pair, and 14 nmos devices. The pair is a
+row of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the dummies, whose
+terminals are all tied to vss. A closed ring of four ptap1 PCells surrounds the pair, and
+layout/checks/guard_ring.py proves that the ring's diffusion encloses every gate of k1_pair. The
+upper row is mirrored and holds the four resistors, 12 pmos devices in one n-well with an ntap1
+strip, and 10 nmos devices. Between the rows runs a channel with one Metal3 track a net. Metal2
+straps rise from the lower row and Metal4 straps descend from the upper row, so the two never meet.
+The tracks are ordered so that every moving net (x1, x2, f1, f2, o2, o3) lies between two quiet ones.
+
+The schematic carries the substrate and the n-well as nets of their own, sub and nwell, tied to vss
+and vdd through ptap1 and ntap1 devices whose w and l match the drawn taps. The kit's KLayout LVS
+(make lvs-kit) compares them as devices. signoff's own LVS treats them as wires. The ring counts as
+one ptap1 in the kit's LVS, so its entry in design/sizes.toml is the rectangle with the ring's area
+and perimeter. layout/lvs_kit.sh feeds the kit a converted copy of the schematic, because the kit's
+reader builds devices only from M and R cards, and because the kit's deck reads a bent rppd w longer
+than the PCell's l.
 
 Offset
 ------

@@ -46,10 +46,10 @@ def dump_toml(table, prefix=""):
 
 @pytest.fixture
 def write_sizes(tmp_path):
-    """Writes design/sizes.toml with some keys changed (DELETE removes one) and returns its path."""
+    """Writes the frozen sizes with some keys changed (DELETE removes one) and returns its path."""
 
     def write(changes=None):
-        with open(ROOT / "design" / "sizes.toml", "rb") as handle:
+        with open(ROOT / "tests" / "cases" / "sizes" / "base.toml", "rb") as handle:
             sizes = tomllib.load(handle)
         for key, value in (changes or {}).items():
             set_key(sizes, key, value)

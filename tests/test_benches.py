@@ -41,6 +41,12 @@ def test_offset_reads_offset_and_threshold(tmp_path, threshold, offset):
     assert figures["threshold_mv"] == pytest.approx(threshold, abs=0.02), log
 
 
+def test_offset_supply_current(tmp_path):
+    # only the 10 uA reference flows from vdd in the stand-in
+    figures, log = run_bench(tmp_path, "offset.sp")
+    assert figures["supply_ua"] == pytest.approx(10.0, abs=0.01), log
+
+
 def test_offset_polarity_sign(tmp_path):
     # a comparator whose own threshold does not move with flip has no threshold at all
     figures, log = run_bench(tmp_path, "offset.sp", threshold="0", offset="3m")

@@ -34,7 +34,7 @@ def test_renders_device_lines(write_sizes, tmp_path, capsys):
     assert "XM4 t0 vbn vss sub sg13_hv_nmos w=4.2u l=2u ng=2 m=1" in lines
     assert "XRC ibias vbn sub rppd w=0.5u l=24u b=1" in lines
     assert "XLOWER vss sub ptap1 w=40u l=0.8u" in lines
-    assert "XWELL vdd nwell ntap1 w=29.66u l=1u" in lines
+    assert "XWELL vdd nwell ntap1 w=33.66u l=1u" in lines
     assert lines[-1] == ".ends"
 
     subckt = lines.index(".subckt k1 inp inn flip out ibias pd vdd vss")
@@ -72,7 +72,7 @@ def test_command_line_defaults(tmp_path):
     ({"res.rc.w": 0.5}, "XRC ibias vbn sub rppd w=0.5u l=24u b=1"),
     ({"res.rc.b": 0}, "XRC ibias vbn sub rppd w=0.5u l=24u b=0"),
     ({"tap.upper.w": 0.78}, "XUPPER vss sub ptap1 w=0.78u l=0.78u"),
-    ({"tap.well.l": 0.78}, "XWELL vdd nwell ntap1 w=29.66u l=0.78u"),
+    ({"tap.well.l": 0.78}, "XWELL vdd nwell ntap1 w=33.66u l=0.78u"),
 ])
 def test_accepts_sizes_at_the_limit(write_sizes, tmp_path, capsys, changes, line):
     out = tmp_path / "k1.spice"
