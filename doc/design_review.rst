@@ -80,9 +80,9 @@ Findings of the plan review
      - high
      - K1 is sized for 1.5 mV of offset sigma (doc/k1.rst), against the limit of 2.0 mV. make
        mc-full reports the Clopper-Pearson bound from 200 samples.
-     - Step 1: the K1 sizing and the k1_offset_sigma and k1_offset_3sigma rows at four corners
-       with 30 samples each (signoff run). Step 7: mc-full and tests of the bound at 4 and 5
-       failures of 200. Not built yet.
+     - Step 1: the K1 sizing (predicted 1.28 mV) and the k1_offset_sigma and k1_offset_3sigma
+       rows at four corners with 30 samples each (signoff run, 1.10 to 1.20 mV). Step 7: mc-full
+       and tests of the bound at 4 and 5 failures of 200. Not built yet.
    * - R9
      - The swap cancels only the difference of the two K1 thresholds. Their common part moves the
        lock point where the CANH and CANL edges differ in shape (+-5 mV gives +-0.39 ns).
@@ -179,10 +179,10 @@ Cases of the second review
        from 40 to 60 mV.
      - medium
      - None needed for this K1. Its threshold current and its tail current are copies of the same
-       10 uA reference, and the input pair runs in moderate inversion, where the simulated
-       threshold moves by far less than the case assumed. The detector's bias mirror must feed
-       K1 with copies of the fixed reference, so the condition under which the threshold was
-       signed off stays true.
+       10 uA reference, and the input pair runs in moderate inversion. The extracted K1 reads 46.8
+       to 52.4 mV over tt, ss_hot, ff_cold and ss_cold, and 2.1 mV apart between -40 and 125 C at
+       ss (signoff run in CI, doc/k1.rst). The detector's bias mirror must feed K1 with copies of
+       the fixed reference, so the condition under which the threshold was signed off stays true.
      - Step 1: k1_threshold row at tt, ss_hot, ff_cold and ss_cold on the extracted K1 (signoff
        run, figures in doc/k1.rst). Step 3: the bias mirror feeds K1 as it is fed in the offset
        bench.

@@ -96,15 +96,15 @@ The sizes are kept in design/sizes.toml, and netlist/k1.spice is generated from 
      - threshold current
    * - XM5, XM6
      - nmos
-     - 6 / 2
+     - 2 x 6 / 2
      - second-stage pair
    * - XM9, XM10
      - pmos
-     - 4 / 2
+     - 8 / 4
      - folded sources, 10 uA
    * - XM13, XM14
      - nmos
-     - 4 / 4
+     - 5 / 5
      - folded mirror
 
 Current
@@ -119,7 +119,8 @@ Layout
 ------
 
 The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, ptap1,
-ntap1), with every size read from design/sizes.toml. The cell is 81.8 um x 96.8 um, as make layout prints it.
+ntap1), with every size read from design/sizes.toml. The cell is 86.6 um x 100.8 um, as make layout
+prints it.
 
 The lower row holds the input pair in its own cell, k1_pair, and 14 nmos devices. The pair is a
 row of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the dummies, whose
@@ -165,21 +166,42 @@ The load mismatch comes from a second simulation of two rppd loads with the kit'
      - 0.117 V x 0.39%
      - 0.456 mV
    * - second stage
-     - 3.60 mV at its input (table below) / A1 of 5.02
-     - 0.717 mV
+     - 2.30 mV at its input (below) / A1 of 5.02
+     - 0.457 mV
    * - total
      - root sum of squares
-     - 1.40 mV
+     - 1.28 mV
 
 The first-stage gain A1 is the pair gm times the load, 84.4 uS x 59.5 kOhm = 5.02. At the input of
-the second stage the contributions are XM5 and XM6, 1.414 x 7 mV / sqrt(12) = 2.86 mV, XM9 and
-XM10, 1.414 x 4.5 mV / sqrt(8) x gm9/gm5 (31.3 / 47.3 uS) = 1.49 mV, and XM13 and XM14,
-1.414 x 7 mV / sqrt(16) x gm13/gm5 (30.7 / 47.3 uS) = 1.61 mV, which add to 3.60 mV. The cascodes,
-the switches and the threshold current add nothing to the offset, because the offset figure is the
-mean over both flip states, in which the same XMOS current flows.
+the second stage, where gm5 is 61.9 uS, the contributions are:
 
-The predicted 1.40 mV meets the design target of 1.5 mV, which leaves room for a 30-sample sigma that
-reads up to 1.28 times low against the limit of 2.0 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Calculation
+     - Sigma at the second-stage input
+   * - XM5, XM6
+     - 1.414 x 7 mV / sqrt(12 x 2)
+     - 2.02 mV
+   * - XM9, XM10
+     - 1.414 x 4.5 mV / sqrt(8 x 4) x gm9/gm5 (30.8 / 61.9 uS)
+     - 0.56 mV
+   * - XM13, XM14
+     - 1.414 x 7 mV / sqrt(5 x 5) x gm13/gm5 (29.1 / 61.9 uS)
+     - 0.93 mV
+
+The cascodes, the switches and the threshold current add nothing to the offset, because the offset
+figure is the mean over both flip states, in which the same XMOS current flows.
+
+The predicted 1.28 mV meets the design target of 1.5 mV, which leaves room for a 30-sample sigma that
+reads up to 1.28 times low against the limit of 2.0 mV. The second stage was enlarged to reach it.
+With XM5 and XM6 at 6 / 2, XM9 and XM10 at 4 / 2 and XM13 and XM14 at 4 / 4 the same calculation gave
+1.40 mV, a 100-sample schematic run at tt read 1.50 mV, and the extracted layout read 1.67 to
+1.81 mV over the four corners with mean +- 3 sigma reaching 5.89 mV against the limit of 6.0 mV
+(CI run of commit 22609c2). With the present sizes the 100-sample schematic run at tt
+reads 1.34 mV (``signoff sim signoff/detector.toml offset --schematic --corner tt --samples 100``),
+4% above the prediction.
 
 Threshold
 ---------
@@ -196,10 +218,9 @@ temperature.
 Measured figures
 ----------------
 
-The schematic figures were made with ``signoff sim signoff/detector.toml offset --schematic --corner
-C --samples 30`` for each corner C, before the layout existed. vos_mv is the mean of V(inp) - V(inn)
-at the four trip points (two polarities, two flip states) and threshold_mv is half the difference
-between the flip states.
+The figures below are those of ``signoff run signoff/detector.toml`` in CI, on the extracted K1,
+with 30 samples at each corner. vos_mv is the mean of V(inp) - V(inn) at the four trip points (two
+polarities, two flip states) and threshold_mv is half the difference between the flip states.
 
 .. list-table::
    :header-rows: 1
@@ -208,35 +229,48 @@ between the flip states.
      - Offset sigma (mV)
      - Mean +- 3 sigma (mV)
      - Threshold (mV)
+     - Current (uA)
    * - tt
-     - 1.28
-     - 4.09
+     - 1.14
+     - -3.30 to 3.54
      - 46.8
+     - 63.6
    * - ss_hot
-     - 1.28
-     - 3.96
-     - 52.1 (XMOS at 0.58 um)
-   * - ff_cold
-     - 1.22
-     - 3.76
-     - 53.5 (XMOS at 0.58 um)
-   * - ss_cold
      - 1.20
-     - 3.71
-     - 54.5 (XMOS at 0.58 um)
+     - -3.46 to 3.73
+     - 50.3
+     - 63.3
+   * - ff_cold
+     - 1.13
+     - -3.26 to 3.50
+     - 51.4
+     - 64.3
+   * - ss_cold
+     - 1.10
+     - -3.19 to 3.43
+     - 52.4
+     - 64.0
 
-The threshold figures marked 0.58 um were made before XMOS was narrowed to 0.56 um to centre the
-threshold between tt and ss_cold. The predicted offset sigma of 1.40 mV lies 9% to 17% above these
-30-sample figures.
+The limits are 2.0 mV of sigma and -6.0 to 6.0 mV for mean +- 3 sigma, and 45 to 55 mV for the
+threshold (a stretch row). The predicted sigma of 1.28 mV lies 7% to 16% above these 30-sample
+figures. The threshold moves by 2.1 mV between -40 and 125 C at ss and 3.0 V, far less than a
+pair with a fixed tail current was expected to move in the design review (D3). The current matches
+the hand sum of 65 uA within 3%.
 
-With XM1 at half width (the fault k1_half_width) the same schematic run read vos_mv of 91 to 97 mV
-at tt, so k1_offset_3sigma fails as it must.
+With XM1 at half width (the fault k1_half_width) a schematic run at tt read vos_mv of 91 to 97 mV
+(``signoff sim signoff/detector.toml offset --schematic --corner tt --samples 30`` on the patched
+netlist), and the fault run of sign-off fails k1_offset_3sigma as it must.
 
 Delay
 -----
 
 The delay bench (benches/delay.sp) finds the trip point with flip low, then steps inp from 20 mV
-below to 20 mV above it and back, with 50 fF on out. At tt the schematic gives 14.9 ns for the
-rising output and 14.9 ns for the falling output (``signoff sim signoff/detector.toml delay
---schematic --corner tt``). The delay is set by the second stage, whose 5 uA branch currents slew the
-node o2 once the first stage has amplified the 20 mV by A1.
+below to 20 mV above it and back, with 50 fF on out. The extracted K1 takes 29.2 ns for the rising
+output and 30.1 ns for the falling output at tt, and 26.3 to 34.1 ns over the four corners (rows
+k1_delay_rise and k1_delay_fall of the same sign-off run). The schematic gives 18.7 ns and 19.5 ns
+at tt (``signoff sim signoff/detector.toml delay --schematic --corner tt``). The delay is set by the
+second stage, whose 5 uA branch currents slew o2 once the first stage has amplified the overdrive
+by A1. The extracted wiring of that run adds 24 fF at o2, 24 fF at x1 and 26 fF at x2, which accounts
+for the difference. The delay has no limit of its own, because it is common to both edges of a pulse, and
+the difference between the rising and the falling delay (0.9 ns at tt) is what the pulse width
+sees.
