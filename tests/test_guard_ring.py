@@ -127,3 +127,25 @@ def test_k1_layout_passes():
     result = run_check(gds)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.startswith("guard ring closed around")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_two_partial_rings_report_the_larger(tmp_path, order):
+    # one ring around the first two gates and one around the last four, drawn in either order
+    gds = case(tmp_path, "none")
+    layout = make_cases.db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("k1")
+    origin_x, origin_y = make_cases.PAIR_ORIGIN
+    spans = [(0, 2), (2, 6)]
+    for index in order:
+        first, last = spans[index]
+        left = first * make_cases.PITCH - make_cases.RING_MARGIN + 0.2
+        right = (last - 1) * make_cases.PITCH + 1.0 + make_cases.RING_MARGIN - 0.2
+        bars = make_cases.ring_bars(left, -0.2 - make_cases.RING_MARGIN, right, 2.2 + make_cases.RING_MARGIN, "closed")
+        shifted = [(l + origin_x, b + origin_y, r + origin_x, t + origin_y) for l, b, r, t in bars]
+        make_cases.draw_ptap(layout, top, shifted)
+    layout.write(str(gds))
+    result = run_check(gds)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "2 of 6 gates" in result.stdout

@@ -112,3 +112,29 @@ def test_kit_lvs_matches(tmp_path, nominal):
     assert "netlists match" in result.stdout
     extracted = (tmp_path / "lvs" / "k1_extracted.cir").read_text().lower().split()
     assert extracted.count("ptap1") == 1 and extracted.count("ntap1") == 1
+
+
+def kit_lvs(tmp_path, gds, schematic):
+    return subprocess.run(["bash", str(ROOT / "layout" / "lvs_kit.sh"), str(gds), str(schematic),
+                           str(tmp_path / "lvs")], capture_output=True, text=True, timeout=300)
+
+
+def test_kit_lvs_fails_on_a_changed_width(tmp_path, nominal, write_sizes):
+    schematic = netlist(tmp_path, write_sizes({"mos.m5.w": 11}))
+    result = kit_lvs(tmp_path, nominal, schematic)
+    assert result.returncode != 0
+    assert "do not match" in result.stderr
+
+
+def test_kit_lvs_fails_without_layout(tmp_path):
+    schematic = netlist(tmp_path, ROOT / "design" / "sizes.toml")
+    result = kit_lvs(tmp_path, tmp_path / "missing.gds", schematic)
+    assert result.returncode != 0
+    assert "layout not found" in result.stderr
+
+
+def test_kit_lvs_fails_on_garbled_schematic(tmp_path, nominal):
+    schematic = tmp_path / "garbled.spice"
+    schematic.write_text("\x00\x17 not a netlist\n.subckt\n")
+    result = kit_lvs(tmp_path, nominal, schematic)
+    assert result.returncode != 0
