@@ -22,8 +22,7 @@ trips at -T + O. flip is a test input and is tied low in the detector.
 The second stage is an nmos pair XM5 and XM6 driven by the first-stage outputs, with pmos sources
 XM9 and XM10, pmos cascodes XM11 and XM12, and a cascoded nmos mirror XM13 to XM16 that folds the
 two branches into the single-ended node o2. The cascoded mirror keeps the drain voltages of XM13 and
-XM14 equal, so the second stage adds no systematic offset. Two
-inverters buffer o2 to out.
+XM14 equal, so the second stage adds no systematic offset. Two inverters buffer o2 to out.
 
 The bias cell is a self-biased cascode. The reference flows through XRC (25 kOhm) into XMBC and
 XMBB, so the cascode gates sit at ibias and the mirror gates at vbn, 0.25 V lower, which keeps every
@@ -119,8 +118,8 @@ Layout
 ------
 
 The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, ptap1,
-ntap1), with every size read from design/sizes.toml. The cell is 86.6 um x 100.8 um, as make layout
-prints it.
+ntap1), with every size read from design/sizes.toml. The cell is 86.6 um x 100.8 um, as make
+layout prints it.
 
 The lower row holds the input pair in its own cell, k1_pair, and 14 nmos devices. The pair is a
 row of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the dummies, whose
