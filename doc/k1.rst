@@ -118,8 +118,8 @@ Layout
 ------
 
 The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, ptap1,
-ntap1), with every size read from design/sizes.toml. The cell is 86.6 um x 100.8 um, as make
-layout prints it.
+ntap1), with every size read from design/sizes.toml and every net from netlist/k1.spice. The cell is
+86.6 um x 100.8 um, as make layout prints it.
 
 The lower row holds the input pair in its own cell, k1_pair, and 14 nmos devices. The pair is a
 row of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the dummies, whose

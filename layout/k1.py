@@ -4,6 +4,7 @@ from pathlib import Path
 import pya
 
 SIZES = tomllib.loads(Path("design/sizes.toml").read_text())
+SCHEMATIC = Path("netlist/k1.spice")
 OUTPUT = Path("build/gds/k1.gds")
 
 GRID = 0.005
@@ -62,56 +63,43 @@ TRACKS = [
 
 NMOS, PMOS = "nmosHV", "pmosHV"
 
-# name, key, drain, gate, source
-LOWER_NMOS = [
-    ("XMS1", "ms1", "x2", "flipb", "os"),
-    ("XMS2", "ms2", "x1", "flip", "os"),
-    ("XM5", "m5", "f1", "x2", "t2"),
-    ("XM6", "m6", "f2", "x1", "t2"),
-    ("XM7", "m7", "t2", "ibias", "t3"),
-    ("XM8", "m8", "t3", "vbn", "vss"),
-    ("XM3", "m3", "t1", "ibias", "t0"),
-    ("XM4", "m4", "t0", "vbn", "vss"),
-    ("XMOS", "mos", "os", "vbn", "vss"),
-    ("XMFN", "mfn", "flipb", "flip", "vss"),
-    ("XMBC", "mbc", "vbn", "ibias", "nb0"),
-    ("XMBB", "mbb", "nb0", "vbn", "vss"),
-    ("XMNP1", "mnp1", "np0", "vbn", "vss"),
-    ("XMNP2", "mnp2", "vcp", "ibias", "np0"),
-]
-UPPER_NMOS = [
-    ("XMO1N", "mo1n", "o3", "o2", "vss"),
-    ("XMO2N", "mo2n", "out", "o3", "vss"),
-    ("XMK5", "mk5", "o2", "pd", "vss"),
-    ("XM16", "m16", "o2", "ibias", "o2b"),
-    ("XM14", "m14", "o2b", "m1", "vss"),
-    ("XM13", "m13", "m1b", "m1", "vss"),
-    ("XM15", "m15", "m1", "ibias", "m1b"),
-    ("XMPDN", "mpdn", "pdb", "pd", "vss"),
-    ("XMK1", "mk1", "vbn", "pd", "vss"),
-    ("XMK2", "mk2", "ibias", "pd", "vss"),
-]
-UPPER_PMOS = [
-    ("XMPC", "mpc", "vbp", "vcp", "pp0"),
-    ("XMPB", "mpb", "pp0", "vbp", "vdd"),
-    ("XMK3", "mk3", "vbp", "pdb", "vdd"),
-    ("XMK4", "mk4", "vcp", "pdb", "vdd"),
-    ("XMPDP", "mpdp", "pdb", "pd", "vdd"),
-    ("XMFP", "mfp", "flipb", "flip", "vdd"),
-    ("XM9", "m9", "f1", "vbp", "vdd"),
-    ("XM10", "m10", "f2", "vbp", "vdd"),
-    ("XM11", "m11", "m1", "vcp", "f1"),
-    ("XM12", "m12", "o2", "vcp", "f2"),
-    ("XMO1P", "mo1p", "o3", "o2", "vdd"),
-    ("XMO2P", "mo2p", "out", "o3", "vdd"),
-]
-# name, key, plus, minus
-RESISTORS = [
-    ("XRC", "rc", "ibias", "vbn"),
-    ("XRP", "rp", "vbp", "vcp"),
-    ("XR1", "r1", "vdd", "x1"),
-    ("XR2", "r2", "vdd", "x2"),
-]
+# placement order, left to right
+LOWER_NMOS = ["XMS1", "XMS2", "XM5", "XM6", "XM7", "XM8", "XM3", "XM4", "XMOS", "XMFN",
+              "XMBC", "XMBB", "XMNP1", "XMNP2"]
+UPPER_NMOS = ["XMO1N", "XMO2N", "XMK5", "XM16", "XM14", "XM13", "XM15", "XMPDN", "XMK1", "XMK2"]
+UPPER_PMOS = ["XMPC", "XMPB", "XMK3", "XMK4", "XMPDP", "XMFP", "XM9", "XM10", "XM11", "XM12",
+              "XMO1P", "XMO2P"]
+RESISTORS = ["XRC", "XRP", "XR1", "XR2"]
+PAIR = ["XM1", "XM2", "XMD"]
+TAPS = ["XRING", "XLOWER", "XUPPER", "XWELL"]
+
+
+def schematic_nets(path):
+    """Nets of each device instance of the generated schematic, by instance name."""
+    if not path.is_file():
+        raise RuntimeError(f"k1: no schematic {path}; run make netlist first")
+    nets = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        model = next((index for index, field in enumerate(fields)
+                      if field in ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "ptap1", "ntap1")), None)
+        if model is None:
+            raise RuntimeError(f"k1: unknown device line in {path}: {line}")
+        nets[fields[0]] = fields[1:model]
+    placed = LOWER_NMOS + UPPER_NMOS + UPPER_PMOS + RESISTORS + PAIR + TAPS
+    if sorted(nets) != sorted(placed):
+        raise RuntimeError(f"k1: devices of {path} not placed: {sorted(set(nets) - set(placed))}, "
+                           f"placed but not in it: {sorted(set(placed) - set(nets))}")
+    return nets
+
+
+NETS = schematic_nets(SCHEMATIC)
+
+
+def key(name):
+    return name[1:].lower()
 
 
 def snap(value):
@@ -195,12 +183,13 @@ def tap(layout, canvas, kind, x, y, w, l):
     canvas.place(cell, pya.DTrans(snap(x), snap(y)))
 
 
-def tap_strip(layout, canvas, x0, x1, net, key):
+def tap_strip(layout, canvas, x0, x1, kind, key):
     size = SIZES["tap"][key]
+    net = NETS["X" + key.upper()][0]
     if size["w"] > x1 - x0 + 1e-9:
         raise RuntimeError(f"k1: tap.{key}.w = {size['w']:g} um is longer than its section ({x1 - x0:g} um)")
     bottom = TAP_Y1 - size["l"]
-    tap(layout, canvas, "ptap1" if net == "vss" else "ntap1", x0, bottom, size["w"], size["l"])
+    tap(layout, canvas, kind, x0, bottom, size["w"], size["l"])
     canvas.pin(x0 + 0.4, TAP_PIN_Y, net)
     return bottom
 
@@ -236,7 +225,7 @@ def guard_ring(layout, canvas, x0, y0, x1, y1):
     # taps' own metal runs the length of each side
     for left in (outer[0], x1):
         canvas.box("metal1", left + TAP_METAL_INSET, outer[1] + 0.1, left + band - TAP_METAL_INSET, outer[3] - 0.1)
-    canvas.pin(x0 - band / 2, y0 - band / 2, "vss")
+    canvas.pin(x0 - band / 2, y0 - band / 2, NETS["XRING"][0])
     return outer
 
 
@@ -244,9 +233,9 @@ def pair_cell(layout):
     cell = layout.create_cell("k1_pair")
     canvas = Canvas()
     sizes = SIZES["mos"]
-    dummy = (dict(sizes["md"], m=1), "vss", None, "vss")
-    a_unit = (dict(sizes["m1"], m=1), "x1", "inp", "t1")
-    b_unit = (dict(sizes["m2"], m=1), "x2", "inn", "t1")
+    dummy = (dict(sizes["md"], m=1), NETS["XMD"][0], None, NETS["XMD"][2])
+    a_unit = (dict(sizes["m1"], m=1), *NETS["XM1"][:3])
+    b_unit = (dict(sizes["m2"], m=1), *NETS["XM2"][:3])
     a_count, b_count, dummies = sizes["m1"]["m"], sizes["m2"]["m"], sizes["md"]["m"]
     order = ([dummy] * (dummies // 2) + [a_unit] * (a_count // 2) + [b_unit] * b_count
              + [a_unit] * (a_count - a_count // 2) + [dummy] * (dummies - dummies // 2))
@@ -275,23 +264,25 @@ def pair_cell(layout):
 def mos_section(layout, canvas, x, kind, devices, tap_key):
     start, height = x, 0.0
     x += 1.0
-    for _, key, drain, gate, source in devices:
-        right, width, _ = mos(layout, canvas, x, kind, SIZES["mos"][key], drain, gate, source)
+    for name in devices:
+        drain, gate, source = NETS[name][:3]
+        right, width, _ = mos(layout, canvas, x, kind, SIZES["mos"][key(name)], drain, gate, source)
         height = max(height, width)
         x = right + DEVICE_GAP
     right = x - DEVICE_GAP
     canvas.box("thickgateox", start + 1.0 - 0.27, -0.52, right + 0.27, height + 0.52)
     if kind == PMOS:
-        bottom = tap_strip(layout, canvas, start, right, "vdd", tap_key)
+        bottom = tap_strip(layout, canvas, start, right, "ntap1", tap_key)
         canvas.box("nwell", start - 0.62, bottom - 0.62, right + 0.62, height + 0.62)
     else:
-        tap_strip(layout, canvas, start, right, "vss", tap_key)
+        tap_strip(layout, canvas, start, right, "ptap1", tap_key)
     return right
 
 
 def resistor_section(layout, canvas, x):
-    for _, key, plus, minus in RESISTORS:
-        size = SIZES["res"][key]
+    for name in RESISTORS:
+        plus, minus = NETS[name][:2]
+        size = SIZES["res"][key(name)]
         body = pcell(layout, "rppd", w=microns(size["w"]), l=microns(size["l"]), b=str(size["b"]))
         # turned so that the ends, or the near end for an even b, face the channel
         turn = pya.DTrans(pya.DTrans.R180)
@@ -332,7 +323,8 @@ def route(top, lower, upper, channel_y0):
     # the upper row uses Metal4 straps, so that they never meet the Metal2 straps of the lower row
     nets = {net for _, net in lower + upper}
     if nets != set(TRACKS):
-        raise SystemExit(f"k1: nets without a track: {sorted(nets - set(TRACKS))}, tracks without a net: {sorted(set(TRACKS) - nets)}")
+        raise RuntimeError(f"k1: nets without a track: {sorted(nets - set(TRACKS))}, "
+                           f"tracks without a net: {sorted(set(TRACKS) - nets)}")
     nets = TRACKS
     tracks = {net: snap(channel_y0 + index * TRACK_PITCH) for index, net in enumerate(nets)}
     half, end = STRAP_WIDTH / 2, VIA / 2 + 0.05
@@ -387,8 +379,7 @@ def main():
 
     # channel between the rows
     channel_y0 = snap(max(ring_top, lower.top()) + CHANNEL_MARGIN)
-    track_count = len({net for _, _, net in lower.pins + upper.pins})
-    channel_y1 = channel_y0 + (track_count - 1) * TRACK_PITCH
+    channel_y1 = channel_y0 + (len(TRACKS) - 1) * TRACK_PITCH
     upper_y = snap(channel_y1 + CHANNEL_MARGIN + upper.top())
     upper_pins = upper.emit(layout, top, pya.DTrans(pya.DTrans.M0, pya.DVector(0, upper_y)))
 

@@ -15,6 +15,8 @@ PORTS = ["inp", "inn", "flip", "out", "ibias", "pd", "vdd", "vss"]
 def build(folder, sizes):
     (folder / "design").mkdir(parents=True, exist_ok=True)
     shutil.copy(sizes, folder / "design" / "sizes.toml")
+    (folder / "netlist").mkdir(exist_ok=True)
+    shutil.copy(netlist(folder, sizes), folder / "netlist" / "k1.spice")
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT), PDK="ihp-sg13g2")
     result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=folder,
                             env=environment, capture_output=True, text=True, timeout=300)
@@ -83,11 +85,34 @@ def test_ring_that_does_not_fit_is_refused(tmp_path, write_sizes):
     sizes = write_sizes({"tap.ring.w": 31.2, "tap.ring.l": 0.8})
     (tmp_path / "design").mkdir()
     shutil.copy(sizes, tmp_path / "design" / "sizes.toml")
+    (tmp_path / "netlist").mkdir()
+    shutil.copy(netlist(tmp_path, sizes), tmp_path / "netlist" / "k1.spice")
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT), PDK="ihp-sg13g2")
     result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=tmp_path,
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert "does not fit the pair" in result.stdout + result.stderr
+    assert not (tmp_path / "build" / "gds" / "k1.gds").exists()
+
+
+@pytest.mark.parametrize("schematic, message", [
+    (None, "no schematic"),
+    ("XMEXTRA a b c sub sg13_hv_nmos w=1u l=1u ng=1 m=1\n", "not placed: ['XMEXTRA']"),
+    ("XQ a b c npn13G2\n", "unknown device line"),
+])
+def test_schematic_that_does_not_fit_the_layout_is_refused(tmp_path, write_sizes, schematic, message):
+    sizes = write_sizes()
+    (tmp_path / "design").mkdir()
+    shutil.copy(sizes, tmp_path / "design" / "sizes.toml")
+    if schematic is not None:
+        (tmp_path / "netlist").mkdir()
+        text = netlist(tmp_path, sizes).read_text().replace(".ends", schematic + ".ends")
+        (tmp_path / "netlist" / "k1.spice").write_text(text)
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT), PDK="ihp-sg13g2")
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
     assert not (tmp_path / "build" / "gds" / "k1.gds").exists()
 
 
