@@ -1,8 +1,8 @@
 Design review
 =============
 
-The findings of the plan review (R1 to R15) and of the second review of the plan (D1 to D3) are
-tracked here. Each row gives the failing case, its severity, the fix, and the test or run that covers
+The findings of the plan review (R1 to R15), the cases of the second review (D1 to D3) and the
+findings of the review after K1 (R16 to R20) are tracked here. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where that test or run belongs to a block that is not built yet, the step of the plan that will
 bring it is named, and the item stays in signoff/pending until then.
 
@@ -186,3 +186,54 @@ Cases of the second review
      - Step 1: k1_threshold row at tt, ss_hot, ff_cold and ss_cold on the extracted K1 (signoff
        run, figures in doc/k1.rst). Step 3: the bias mirror feeds K1 as it is fed in the offset
        bench.
+
+Findings of the review after K1
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A positive pulse turns a K1 input device on and a negative pulse turns one off, so the
+       input pair loads the CANL filter node with up to 175 fF more charge than the CANH node. The
+       CANL pulse is about 1.6 ns wider at 50 ns edges, and the swap cannot cancel it.
+     - high
+     - A polarity row in the error budget. Where the width difference through one path exceeds
+       0.2 ns, each path gets matched source followers after its selector.
+     - Step 3: pulse bench at 10 to 100 ns edges, tt and the extreme corners. Step 4:
+       risetime_error. Not built yet.
+   * - R17
+     - Two K1 as drawn take far more than the 2,000 um2 first budgeted, and the detector would
+       exceed the 30,000 um2 limit.
+     - high
+     - Area budget with the drawn K1. Each K1 must reach 4,000 um2 before the detector is laid
+       out.
+     - make layout prints the K1 size at every landing (93.26 um x 100.83 um, 9,403 um2, after
+       the second-stage change of doc/k1.rst). Step 5: area row. K1 is not compacted yet.
+   * - R18
+     - At 5 CPU-seconds an offset run, the offset rows and their fault run alone take 20
+       CPU-minutes of the CI budget.
+     - high
+     - Offset run at most 2 CPU-seconds with the full +-0.4 V range, every fault priced, CI
+       held to 105 CPU-minutes.
+     - CPU time of the offset run before and after the bench change (doc/k1.rst, section Offset
+       bench). .ci/run prints the CPU time of each step, of each sign-off group and in total. The
+       2 CPU-seconds are not reached (doc/k1.rst).
+   * - R19
+     - A 100-sample Monte Carlo of the offset prediction in CI breaks the rule of 20 to 60
+       fixed-seed runs in CI.
+     - high
+     - 60 samples at tt in CI with their +-18% band, 200 samples in make mc-full.
+     - Step 2: sizer compare in CI, mc-full report. Not built yet.
+   * - R20
+     - The threshold follows iref as its square root, so an iref 8% low or 12% high takes it out
+       of 45 to 55 mV, while every bench feeds an ideal 10 uA.
+     - low
+     - iref is specified as 10 uA +- 5%, and K1's threshold is run at both ends.
+     - Step 3: k1_common_mode bench at iref of 9.5 and 10.5 uA. Not built yet.

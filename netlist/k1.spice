@@ -32,14 +32,14 @@ XM5 f1 x2 t2 sub sg13_hv_nmos w=12u l=2u ng=2 m=1
 XM6 f2 x1 t2 sub sg13_hv_nmos w=12u l=2u ng=2 m=1
 XM7 t2 ibias t3 sub sg13_hv_nmos w=2u l=1u ng=1 m=1
 XM8 t3 vbn vss sub sg13_hv_nmos w=2u l=2u ng=1 m=1
-XM9 f1 vbp vdd nwell sg13_hv_pmos w=8u l=4u ng=1 m=1
-XM10 f2 vbp vdd nwell sg13_hv_pmos w=8u l=4u ng=1 m=1
-XM11 m1 vcp f1 nwell sg13_hv_pmos w=4u l=1u ng=1 m=1
-XM12 o2 vcp f2 nwell sg13_hv_pmos w=4u l=1u ng=1 m=1
+XM9 f1 vbp vdd nwell sg13_hv_pmos w=12u l=4u ng=2 m=1
+XM10 f2 vbp vdd nwell sg13_hv_pmos w=12u l=4u ng=2 m=1
+XM11 m1 vcp f1 nwell sg13_hv_pmos w=8u l=1u ng=1 m=1
+XM12 o2 vcp f2 nwell sg13_hv_pmos w=8u l=1u ng=1 m=1
 XM13 m1b m1 vss sub sg13_hv_nmos w=5u l=5u ng=1 m=1
 XM14 o2b m1 vss sub sg13_hv_nmos w=5u l=5u ng=1 m=1
-XM15 m1 ibias m1b sub sg13_hv_nmos w=2u l=1u ng=1 m=1
-XM16 o2 ibias o2b sub sg13_hv_nmos w=2u l=1u ng=1 m=1
+XM15 m1 ibias m1b sub sg13_hv_nmos w=4u l=1u ng=1 m=1
+XM16 o2 ibias o2b sub sg13_hv_nmos w=4u l=1u ng=1 m=1
 * output
 XMO1N o3 o2 vss sub sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMO1P o3 o2 vdd nwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1

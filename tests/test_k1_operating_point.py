@@ -1,0 +1,82 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+LIMITS = tomllib.loads((ROOT / "signoff" / "detector.limits.toml").read_text())
+K1_CORNERS = next(row["corners"] for row in LIMITS["spec"] if row["name"] == "k1_offset_sigma")
+CORNERS = {corner["name"]: corner for corner in LIMITS["corner"] if corner["name"] in K1_CORNERS}
+VALUE = re.compile(r"^@n\.xdut\.(xm\w+)\.nsg13_hv_[np]mos\[(\w+)\] = (\S+)$", re.M)
+NMOS = ["xm1", "xm2", "xm5", "xm6", "xm7", "xm13", "xm14"]
+PMOS = ["xm9", "xm10", "xm11", "xm12"]
+
+
+def operating_point(folder, corner, control):
+    """Device values of the schematic K1 at a corner, as the control lines print them."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    (folder / ".spiceinit").write_text("".join(
+        f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
+    deck = folder / "k1_op.sp"
+    deck.write_text(f"""* k1 operating point
+.lib {KIT / 'models' / 'cornerMOShv.lib'} mos_{corner['process']}
+.lib {KIT / 'models' / 'cornerRES.lib'} res_{corner.get('res', 'typ')}
+.include {ROOT / 'netlist' / 'k1.spice'}
+.temp {corner['temp']}
+Vdd vdd 0 {corner['vdd']}
+Vss vss 0 0
+Vinp inp 0 1.6
+Vinn inn 0 1.6
+Vflip flip 0 0
+Vpd pd 0 0
+Ibias vdd ibias 10u
+Xdut inp inn flip out ibias pd vdd vss k1
+.control
+{control}
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    values = {}
+    for device, name, value in VALUE.findall(result.stdout):
+        values.setdefault(device, {})[name] = abs(float(value))
+    return values, result.stdout + result.stderr
+
+
+def probes(names, devices_n=NMOS, devices_p=PMOS):
+    lines = [f"print " + " ".join(f"@n.xdut.{device}.nsg13_hv_nmos[{name}]" for name in names) for device in devices_n]
+    lines += [f"print " + " ".join(f"@n.xdut.{device}.nsg13_hv_pmos[{name}]" for name in names) for device in devices_p]
+    return "\n".join(lines)
+
+
+# the folded sources must exceed the tail, or the branch that the pair steers away from
+# starves, its node floats and dc sweeps through it fail to converge
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("differential", [0.4, -0.4])
+def test_folded_branches_keep_current_when_steered(tmp_path, corner, differential):
+    control = f"alter vinp dc = {1.6 + differential}\nop\n" + probes(["ids"])
+    values, log = operating_point(tmp_path, CORNERS[corner], control)
+    assert {"xm7", "xm11", "xm12"} <= set(values), log
+    least = min(values["xm11"]["ids"], values["xm12"]["ids"])
+    assert least >= 0.3 * values["xm7"]["ids"], values
+
+
+# at the trip point the pairs and mirror devices are saturated, and the folded sources and the
+# mirror, which sit on the self-biased cascodes, are within 20 mV of it
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_second_stage_headroom_at_trip_point(tmp_path, corner):
+    half = CORNERS[corner]["vdd"] / 2
+    control = (f"dc vinp 1.62 1.68 0.1m\nmeas dc trip find v(inp) when v(out)={half} rise=1\n"
+               "let point = trip\nalter vinp dc = $&point\nop\n" + probes(["vds", "vdss"]))
+    values, log = operating_point(tmp_path, CORNERS[corner], control)
+    assert set(NMOS + PMOS) <= set(values), log
+    margin = {device: value["vds"] - value["vdss"] for device, value in values.items()}
+    for device in ("xm1", "xm2", "xm5", "xm6", "xm7"):
+        assert margin[device] >= 0.0, margin
+    for device in ("xm9", "xm10", "xm13", "xm14"):
+        assert margin[device] >= -0.02, margin

@@ -75,7 +75,9 @@ netlist/k1.spice is committed. It must not be edited by hand, because CI rebuild
 
 ## Continuous integration
 
-.ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make guard-ring`, `make lvs-kit` and `signoff run signoff/detector.toml`. It then prints signoff/pending, its own wall time and the wall and CPU time of the sign-off run. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR.
+.ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make guard-ring`, `make lvs-kit` and `signoff run signoff/detector.toml`. It then prints signoff/pending, the wall and CPU time of each step, and its own wall time and CPU-minutes against the 105 CPU-minutes of the plan. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR.
+
+The sign-off run is started through scripts/group_cpu.py, which echoes signoff's output and prints the CPU time that signoff's process tree used between one group line (PASS, FAIL, OPEN, N/A, ERROR) and the next. signoff runs some groups side by side and prints no time of its own for a bench, so these figures are a split of the exact total, not a measure of each group alone. The script fails the run when the output contains the note that an operating point converged only by ngspice's transient fallback.
 
 ## Documents
 
