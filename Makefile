@@ -6,7 +6,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv tools netlist layout guard-ring lvs-kit signoff test clean
+.PHONY: all venv tools netlist layout guard-ring lvs-kit op-check signoff test clean
 
 all: signoff
 
@@ -30,6 +30,9 @@ guard-ring: venv
 
 lvs-kit: venv tools layout
 	bash layout/lvs_kit.sh
+
+op-check: venv
+	$(PYTHON) -m pytest -q tests/test_k1_operating_point.py
 
 signoff: venv tools netlist layout
 	signoff run signoff/detector.toml

@@ -33,9 +33,8 @@ Binn inn 0 V = v(segment) < 0.5 || v(segment) > 2.5 ? v(drive) : {voff}
 Bflip flip 0 V = v(segment) > 1.5 ? v(vdd) : 0
 
 .control
-* every restart of this circuit fails its first plain newton attempt, so it goes straight to gmin
-* stepping, which takes fewer iterations here in steps of 3 than in the default steps of 10
-option noopiter gminfactor=3
+* every restart of this circuit fails its first plain newton attempt, so go straight to gmin stepping
+option noopiter
 
 * the coarse sweep over the full range looks for the inp trip points alone, in 10 mV steps. the
 * inn trip point of each flip state lies close to the mirror of the inp one, so the second sweep

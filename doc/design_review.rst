@@ -2,9 +2,10 @@ Design review
 =============
 
 The findings of the plan review (R1 to R15), the cases of the second review (D1 to D3) and the
-findings of the review after K1 (R16 to R20) are tracked here. Each row gives the failing case, its severity, the fix, and the test or run that covers
-it. Where that test or run belongs to a block that is not built yet, the step of the plan that will
-bring it is named, and the item stays in signoff/pending until then.
+findings of the review after K1 (R16 to R20) are tracked here. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it. Where that test or run belongs to a block
+that is not built yet, the step of the plan that will bring it is named, and the item stays in
+signoff/pending until then.
 
 The steps are those of the plan: 1 K1, 2 sizing library, 3 front end, 4 back end and timed loop run,
 5 detector layout, 6 sequencer and trim algorithm, 7 driver, loop and lock point, 8 emission,
@@ -80,9 +81,9 @@ Findings of the plan review
      - high
      - K1 is sized for 1.5 mV of offset sigma (doc/k1.rst), against the limit of 2.0 mV. make
        mc-full reports the Clopper-Pearson bound from 200 samples.
-     - Step 1: the K1 sizing (predicted 1.28 mV) and the k1_offset_sigma and k1_offset_3sigma
-       rows at four corners with 30 samples each (signoff run, 1.10 to 1.20 mV). Step 7: mc-full
-       and tests of the bound at 4 and 5 failures of 200. Not built yet.
+     - Step 1: the K1 sizing (predicted 1.30 mV) and the k1_offset_sigma and k1_offset_3sigma
+       rows at four corners with 30 samples each (CI run of commit 9556457, 1.31 to 1.36 mV).
+       Step 7: mc-full and tests of the bound at 4 and 5 failures of 200. Not built yet.
    * - R9
      - The swap cancels only the difference of the two K1 thresholds. Their common part moves the
        lock point where the CANH and CANL edges differ in shape (+-5 mV gives +-0.39 ns).

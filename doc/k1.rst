@@ -2,8 +2,8 @@ K1 comparator
 =============
 
 K1 turns the pulse on a differentiator node into a logic pulse whose width follows the slope of the
-bus edge. It compares its input with voff (1.6 V) and trips at a designed threshold of 50 mV, so each
-measurement path carries its own threshold and no reference string is shared between paths. The
+bus edge. It compares its input with voff (1.6 V) and trips at a designed threshold of 50 mV, so
+each measurement path carries its own threshold and no reference string is shared between paths. The
 circuit follows figure 6.14 of Adaptive matching of the slew rates in the CAN bus (section 6.3): a
 resistive-load sg13_hv_nmos input pair with a cascode tail, a folded-cascode second stage and a
 push-pull output. Every current is a copy of the 10 uA sunk into ibias.
@@ -19,15 +19,24 @@ current before the loads are equal, and K1 trips at V(inp) - V(inn) = T + O, whe
 designed threshold and O the offset. With flip high the current moves to the load of XM1 and K1
 trips at -T + O. flip is a test input and is tied low in the detector.
 
-The second stage is an nmos pair XM5 and XM6 driven by the first-stage outputs, with pmos sources
-XM9 and XM10, pmos cascodes XM11 and XM12, and a cascoded nmos mirror XM13 to XM16 that folds the
-two branches into the single-ended node o2. The cascoded mirror keeps the drain voltages of XM13 and
-XM14 equal, so the second stage adds no systematic offset. Two inverters buffer o2 to out.
+The second stage is an nmos pair XM5 and XM6 with a 10 uA tail (XM7, XM8), driven by the
+first-stage outputs, with pmos sources XM9 and XM10 of 15 uA each, pmos cascodes XM11 and XM12, and
+a cascoded nmos mirror XM13 to XM16 that folds the two branches into the single-ended node o2. Each
+folded source carries the whole tail current and half of it again, so the branch that the pair
+steers away from keeps about 5 uA and no node of the stage floats, whatever the input (section
+Convergence at ss_cold). The cascodes XM11, XM12, XM15 and XM16 are twice as wide as their bias
+replicas XMPC and XMBC, so the sources and the mirror keep the drain voltage that they had with the
+earlier 10 uA sources. The cascoded mirror keeps the drain voltages of XM13 and XM14 equal, so the
+second stage adds no systematic offset. Two inverters buffer o2 to out.
 
 The bias cell is a self-biased cascode. The reference flows through XRC (25 kOhm) into XMBC and
-XMBB, so the cascode gates sit at ibias and the mirror gates at vbn, 0.25 V lower, which keeps every
-nmos sink in saturation with 0.25 V across it. XMNP1 and XMNP2 pull the same current through the
-pmos pair XMPB and XMPC with XRP, which sets vbp and vcp for the folded stage.
+XMBB, so the cascode gates sit at ibias and the mirror gates at vbn, 0.25 V lower. Every cascoded
+nmos sink then has the drain voltage of XMBB, about 0.3 V, and copies the reference at the same
+drain voltage as its replica. At tt, ss_hot and ff_cold that voltage lies 17 to 101 mV below the
+saturation voltage that the PSP model reports for XMBB, XM4 and XM8 (operating point at the trip
+point, with the decks of tests/test_k1_operating_point.py), which costs output resistance but not
+accuracy. XMNP1 and XMNP2 pull the same current through the pmos pair XMPB and XMPC with XRP, which
+sets vbp and vcp for the folded stage.
 
 pd asserted pulls vbn and ibias to vss and vbp and vcp to vdd, so every current stops, and holds o2
 low, so out is low. The reference that feeds ibias must be switched off by the same pd, because the
@@ -99,36 +108,50 @@ The sizes are kept in design/sizes.toml, and netlist/k1.spice is generated from 
      - second-stage pair
    * - XM9, XM10
      - pmos
-     - 8 / 4
-     - folded sources, 10 uA
+     - 2 x 6 / 4
+     - folded sources, 15 uA
+   * - XM11, XM12
+     - pmos
+     - 8 / 1
+     - folded cascodes
    * - XM13, XM14
      - nmos
      - 5 / 5
      - folded mirror
+   * - XM15, XM16
+     - nmos
+     - 4 / 1
+     - mirror cascodes
 
 Current
 -------
 
 K1 draws its current from vdd in four branches: the 10 uA reference through XMBC and XMBB, the
-10 uA of the pmos bias branch, the first stage with its 20 uA tail and the 3.9 uA threshold current
-through the loads, and the two folded sources of 10.5 uA each. The sum is 65 uA, reference included.
-The offset bench prints the same figure as supply_ua from its operating point (row k1_current).
+10 uA of the pmos bias branch, the first stage with its 19.7 uA tail and the 3.9 uA threshold
+current through the loads, and the two folded sources of 15.2 uA each (operating point of the
+schematic at the trip point at tt). The sum is 74.0 uA, reference included. The offset bench prints
+the same figure as supply_ua at the point of its first sweep where both inputs sit at voff (row
+k1_current). The folded sources add 10 uA to the 64 uA of the first K1, so the current budget of the
+plan (two K1 at 64 uA, 255 uA in all) grows to 275 uA against the limit of 400 uA.
 
 Layout
 ------
 
 The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, ptap1,
 ntap1), with every size read from design/sizes.toml and every net from netlist/k1.spice. The cell is
-86.6 um x 100.8 um, as make layout prints it.
+93.26 um x 100.83 um (9,403 um2), as make layout prints it. The wider folded sources made it 6.7 um
+wider than the first layout (86.6 um x 100.8 um), which takes it further from the 4,000 um2 that
+each K1 must reach before the detector is laid out.
 
-The lower row holds the input pair in its own cell, k1_pair, and 14 nmos devices. The pair is a
-row of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the dummies, whose
-terminals are all tied to vss. A closed ring of four ptap1 PCells surrounds the pair, and
+The lower row holds the input pair in its own cell, k1_pair, and 14 nmos devices. The pair is a row
+of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the dummies, whose terminals
+are all tied to vss. A closed ring of four ptap1 PCells surrounds the pair, and
 layout/checks/guard_ring.py proves that the ring's diffusion encloses every gate of k1_pair. The
 upper row is mirrored and holds the four resistors, 12 pmos devices in one n-well with an ntap1
 strip, and 10 nmos devices. Between the rows runs a channel with one Metal3 track a net. Metal2
 straps rise from the lower row and Metal4 straps descend from the upper row, so the two never meet.
-The tracks are ordered so that every moving net (x1, x2, f1, f2, o2, o3) lies between two quiet ones.
+The tracks are ordered so that every moving net (x1, x2, f1, f2, o2, o3) lies between two quiet
+ones.
 
 The schematic carries the substrate and the n-well as nets of their own, sub and nwell, tied to vss
 and vdd through ptap1 and ntap1 devices whose w and l match the drawn taps. The kit's KLayout LVS
@@ -165,14 +188,15 @@ The load mismatch comes from a second simulation of two rppd loads with the kit'
      - 0.117 V x 0.39%
      - 0.456 mV
    * - second stage
-     - 2.30 mV at its input (below) / A1 of 5.02
-     - 0.457 mV
+     - 2.54 mV at its input (below) / A1 of 5.02
+     - 0.505 mV
    * - total
      - root sum of squares
-     - 1.28 mV
+     - 1.30 mV
 
 The first-stage gain A1 is the pair gm times the load, 84.4 uS x 59.5 kOhm = 5.02. At the input of
-the second stage, where gm5 is 61.9 uS, the contributions are:
+the second stage, where gm5 is 61.9 uS, the contributions are (operating point of the schematic at
+the trip point at tt, with the 15 uA folded sources):
 
 .. list-table::
    :header-rows: 1
@@ -184,23 +208,23 @@ the second stage, where gm5 is 61.9 uS, the contributions are:
      - 1.414 x 7 mV / sqrt(12 x 2)
      - 2.02 mV
    * - XM9, XM10
-     - 1.414 x 4.5 mV / sqrt(8 x 4) x gm9/gm5 (30.8 / 61.9 uS)
-     - 0.56 mV
+     - 1.414 x 4.5 mV / sqrt(12 x 4) x gm9/gm5 (46.3 / 61.9 uS)
+     - 0.69 mV
    * - XM13, XM14
-     - 1.414 x 7 mV / sqrt(5 x 5) x gm13/gm5 (29.1 / 61.9 uS)
-     - 0.93 mV
+     - 1.414 x 7 mV / sqrt(5 x 5) x gm13/gm5 (42.8 / 61.9 uS)
+     - 1.37 mV
 
 The cascodes, the switches and the threshold current add nothing to the offset, because the offset
 figure is the mean over both flip states, in which the same XMOS current flows.
 
-The predicted 1.28 mV meets the design target of 1.5 mV, which leaves room for a 30-sample sigma that
-reads up to 1.28 times low against the limit of 2.0 mV. The second stage was enlarged to reach it.
-With XM5 and XM6 at 6 / 2, XM9 and XM10 at 4 / 2 and XM13 and XM14 at 4 / 4 the same calculation gave
-1.40 mV, a 100-sample schematic run at tt read 1.50 mV, and the extracted layout read 1.67 to
-1.81 mV over the four corners with mean +- 3 sigma reaching 5.89 mV against the limit of 6.0 mV
-(CI run of commit 22609c2). With the present sizes the 100-sample schematic run at tt
-reads 1.34 mV (``signoff sim signoff/detector.toml offset --schematic --corner tt --samples 100``),
-4% above the prediction.
+The predicted 1.30 mV meets the design target of 1.5 mV, which leaves room for a 30-sample sigma
+that reads up to 1.28 times low against the limit of 2.0 mV. The second stage was enlarged to reach
+it. With XM5 and XM6 at 6 / 2, XM9 and XM10 at 4 / 2 and XM13 and XM14 at 4 / 4 the same calculation
+gave 1.40 mV, a 100-sample schematic run at tt read 1.50 mV, and the extracted layout read 1.67 to
+1.81 mV over the four corners with mean +- 3 sigma reaching 5.89 mV against the limit of 6.0 mV (CI
+run of commit 22609c2). With the 10 uA folded sources of commit c3de18d the 100-sample schematic run
+at tt read 1.34 mV. With the present sizes it reads 1.37 mV (``signoff sim signoff/detector.toml
+offset --schematic --corner tt --samples 100``, run in this session), 5% above the prediction.
 
 Threshold
 ---------
@@ -214,12 +238,158 @@ Both the threshold current and the tail current are copies of the reference, and
 in moderate inversion (Vgs - Vth of 0.23 V at tt), where the threshold depends only weakly on
 temperature.
 
+Offset bench
+------------
+
+benches/offset.sp finds the four trip points of a sample in three dc sweeps. Each sweep steps one
+source, s, and behavioural sources turn s into the bench inputs, so that one sweep visits up to four
+windows in turn. Segment 0 drives inn and segment 1 drives inp with flip low, segment 2 drives inp
+and segment 3 drives inn with flip high. Only the first point of a sweep is solved from scratch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Windows
+     - Half width
+     - Step
+     - Points a window
+   * - 1
+     - inp, flip low and high
+     - 0.4 V about voff
+     - 10 mV
+     - 81
+   * - 2
+     - all four
+     - 15 mV
+     - 0.5 mV
+     - 61
+   * - 3
+     - all four
+     - 0.64 mV
+     - 20 uV
+     - 65
+
+The inn windows of the second sweep are centred on the mirror of the inp trip point about voff,
+which is where the inn trip point lies to within twice polarity_mv (polarity_mv is 0.02 to 0.08 mV
+in size at the nominal corners and 0.015 mV under the fault k1_half_width). The coarse point
+found lies within half a step of the trip point, so the window reaches at least 10 mV past the
+mirror, and 15 mV for a trip point midway between two coarse points. Each window of the third sweep
+reaches 1.28 steps of the second sweep either side of the point found there. The trip point is the
+input at which out crosses vdd/2, interpolated between the two points on either side of it, as
+before.
+
+The bench leaves out every figure when a sweep stops early (ngspice gives up on a point) or when an
+edge of out lies outside its window. out is low at the start of every inp window and high at the
+start of every inn window, so the edges come in a fixed order, and an edge in the wrong segment
+means that a window missed its trip point. The first point of each sweep is taken twice, because
+ngspice's meas finds no edge between the first two points of a sweep. supply_ua is read at the point
+of the first sweep where both inputs sit at voff with flip low, the operating point of the earlier
+bench.
+
+The bench is tested against the behavioural stand-in tests/cases/offset/k1_standin.spice: trip
+points at 300 mV and at 395 mV either side are found and at 405 mV are not, an inn trip point 14.3
+mV from the mirror of a trip point at 55 mV is found and one 15.3 mV away is not, a 1 uV wide
+transition is located to within half of the 20 uV step, and a sweep that fails at inp = 1.75 V, past
+the trip point, leaves no figure. On the same circuit the earlier bench and this one agree to 0.01
+mV in vos_mv and threshold_mv at the nominal corners tt, ss_hot, ff_cold and ss_cold, schematic and
+extracted.
+
+Most of the time of a run goes into restarts, not into sweep points. Whenever out or flipb changes
+state between two points, or a point lands within a few uV of a trip point, the plain Newton step
+from the last point fails, and ngspice solves that point again from scratch by gmin stepping, which
+takes 300 to 500 iterations for K1 against 2 to 3 for an ordinary point. A run needs at least three
+such restarts for the sweeps and three for the flip changes. The bench goes straight to gmin
+stepping (noopiter), because the plain first attempt never converges for this circuit. The CPU time
+of one run was measured with the run.sp files that signoff sim leaves in its run folders, each run
+five times, the configurations interleaved, in one session on this project's 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist and corner
+     - Before: bench and K1 of commit c3de18d
+     - Earlier bench, present K1
+     - After: present bench and K1
+   * - extracted, tt
+     - 6.43 s (11,258 iterations)
+     - 5.81 s (10,453)
+     - 3.56 s (5,860)
+   * - extracted, ss_cold
+     - 9.35 s (15,858)
+     - 6.60 s (11,638)
+     - 4.10 s (6,175)
+   * - schematic, tt
+     - 6.00 s (12,894)
+     - 4.93 s (12,152)
+     - 3.43 s (6,769)
+   * - schematic, ss_cold
+     - 6.60 s (17,095)
+     - 6.52 s (14,010)
+     - 4.11 s (9,058)
+
+The figures are the medians of user and system time, nominal sample. The time of one deck varied by
+up to half between its repeats, so the iteration counts are the steadier comparison. A run now takes
+44% to 62% of the time and 39% to 53% of the iterations that it took before, but not the 2
+CPU-seconds that the plan allows. Three arrangements were tried on eight extracted samples at tt, on
+a K1 that already had the 15 uA sources but the narrow cascodes: four levels of windows with all
+four windows in every sweep (5,216 iterations a run), three levels with all four windows in every
+sweep (5,487), and the present three levels with the coarse sweep on the inp windows alone (4,783).
+On the present K1, gmin steps of 3 in place of 10 (option gminfactor) took the present bench from
+5,868 to 5,140 iterations a run (nine samples each at tt and ss_cold, extracted) with the same
+figures, but in the seed runs below sample 14 of seed 101 at ff_cold (schematic) then gave no value:
+at a point of the last sweep near its trip point, gmin stepping, source stepping and the transient
+fallback all failed, and ngspice named ibias. With the default steps the same sample gives its
+figures, so the failure was numerical, and the bench keeps the default. Each level of windows costs
+a restart for its first point and one for its flip change, and each level fewer needs many more
+points, so the restarts set a floor near 5,000 iterations. At the 0.55 ms that an iteration of the
+extracted K1 takes, and the 0.35 s that reading the models takes, that is about 3 CPU-seconds on
+this machine.
+
+Convergence at ss_cold
+----------------------
+
+With the sizes of commit c3de18d, the schematic offset run at ss_cold with the sign-off seed gave no
+value in 3 of 30 samples. The dc sweeps of samples 3 and 22 stopped at vinn = 1.512 V and that of
+sample 25 at vinp = 1.692 V, after gmin stepping, source stepping and the transient fallback had all
+failed, with ngspice naming node ibias, and sample 14 converged only through the transient fallback.
+
+The cause is in the circuit. At the failing point of sample 3 (flip low, inp at voff, vinn at 1.512
+V, operating point solved from a fresh start) the pair drives the first-stage outputs 0.19 V apart,
+so XM5 takes the whole second-stage tail. At vinn = 1.510 V, the last point that the sweep had
+solved, the folded source XM9 supplied 9.705 uA against 10.066 uA in the tail transistor XM7, so the
+cascode XM11 carried no current (7e-30 A) and the mirror node m1 sat at 0.149 V. m1, m1b and f1 were
+held by leakage alone, and f1 moved by 0.17 V between vinn = 1.500 and 1.510 V. ibias, the node that
+ngspice named, is the gate of the mirror's cascodes XM15 and XM16. The folded sources had been sized
+for the same 10 uA as the tail. In that steered state the starved branch carried 0 uA at ss_cold and
+ff_cold without any mismatch, 0.15 uA at tt and 0.42 uA at ss_hot.
+
+The folded sources XM9 and XM10 now carry 15 uA, and the cascodes are twice as wide, so the starved
+branch keeps 4.8 to 5.4 uA at the four K1 corners, and the sources and the mirror keep the drain
+voltage that they had before. tests/test_k1_operating_point.py holds both: the starved branch
+carries at least 30% of the tail current with the pair steered either way, and XM9, XM10, XM13 and
+XM14 are within 20 mV of saturation at the trip point. The first test fails at every corner with the
+sizes of commit c3de18d, and the second with 15 uA sources on the cascodes of that commit, where XM9
+sits 65 mV below saturation at tt (same decks). ``make op-check`` runs these tests, and the fault
+folded_source_starved of the sign-off run puts XM9 and XM10 back at 8 / 4, where the first of them
+must fail.
+
+The earlier bench on the present K1 gives a value in 30 of 30 samples at ss_cold with the sign-off
+seed, and none of its runs reaches the transient fallback (``signoff sim signoff/detector.toml
+offset --schematic --corner ss_cold --samples 30`` with benches/offset.sp of commit c3de18d), so
+the failure came from the circuit and not from the bench. The present bench also gives 30 of 30 on
+the K1 of commit c3de18d, because its points miss the ones that failed, which is why the operating
+point test and not the sample count guards the fix. tests/test_offset_convergence.py runs the
+present bench on the schematic at ss_cold with the sign-off seed and requires a value from every
+sample and no fallback note, and .ci/run fails when the sign-off output has that note.
+
 Measured figures
 ----------------
 
-The figures below are those of ``signoff run signoff/detector.toml`` in CI, on the extracted K1,
-with 30 samples at each corner. vos_mv is the mean of V(inp) - V(inn) at the four trip points (two
-polarities, two flip states) and threshold_mv is half the difference between the flip states.
+The figures below are those of ``signoff run signoff/detector.toml`` in the CI run of commit
+9556457, on the extracted K1, with 30 samples at each corner. vos_mv is the mean of V(inp) - V(inn)
+at the four trip points (two polarities, two flip states) and threshold_mv is half the difference
+between the flip states.
 
 .. list-table::
    :header-rows: 1
@@ -230,46 +400,92 @@ polarities, two flip states) and threshold_mv is half the difference between the
      - Threshold (mV)
      - Current (uA)
    * - tt
-     - 1.14
-     - -3.30 to 3.54
+     - 1.32
+     - -3.96 to 3.96
      - 46.8
-     - 63.6
+     - 73.9
    * - ss_hot
-     - 1.20
-     - -3.46 to 3.73
+     - 1.36
+     - -4.06 to 4.07
      - 50.3
-     - 63.3
+     - 73.9
    * - ff_cold
-     - 1.13
-     - -3.26 to 3.50
+     - 1.31
+     - -3.94 to 3.92
      - 51.4
-     - 64.3
+     - 74.5
    * - ss_cold
-     - 1.10
-     - -3.19 to 3.43
+     - 1.31
+     - -3.93 to 3.92
      - 52.4
-     - 64.0
+     - 74.0
 
 The limits are 2.0 mV of sigma and -6.0 to 6.0 mV for mean +- 3 sigma, and 45 to 55 mV for the
-threshold (a stretch row). The predicted sigma of 1.28 mV lies 7% to 16% above these 30-sample
-figures. The threshold moves by 2.1 mV between -40 and 125 C at ss and 3.0 V, far less than a
-pair with a fixed tail current was expected to move in the design review (D3). The current matches
-the hand sum of 65 uA within 3%.
+threshold (a stretch row). The predicted sigma of 1.30 mV lies 1% to 4% below these 30-sample
+figures. The first K1 read 1.10 to 1.20 mV in the CI run of commit c3de18d. The draws of a sample
+follow the device order of the extracted netlist, which the wider devices changed, so the two sets
+are not the same samples. The threshold moves by 2.1 mV between -40 and 125 C at ss and 3.0 V, far
+less than a pair with a fixed tail current was expected to move in the design review (D3), and the
+wider folded sources left it unchanged to 0.01 mV at tt and ss_cold. The current matches the hand
+sum of 74.0 uA within 1%.
 
-With XM1 at half width (the fault k1_half_width) a schematic run at tt read vos_mv of 91 to 97 mV
-(``signoff sim signoff/detector.toml offset --schematic --corner tt --samples 30`` on the patched
-netlist), and the fault run of sign-off fails k1_offset_3sigma as it must.
+With XM1 at half width (the fault k1_half_width) a schematic run at tt read vos_mv of 92.0 to 97.8
+mV over 30 samples and 94.4 mV at the nominal point (``signoff sim signoff/detector.toml offset
+--schematic --corner tt --samples 30`` on the patched netlist, run in this session), and the fault
+run of sign-off fails k1_offset_3sigma as it must.
+
+Seeds
+-----
+
+Two further seeds were run at the four K1 corners on both netlists, 30 samples and the nominal run
+each (``signoff sim signoff/detector.toml offset [--schematic] --corner C --samples 30 --seed S``,
+run in this session on the present K1 and bench). Every one of the 496 runs gave a value, and none
+printed the transient fallback note. The offset sigma of each set of 30 samples is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, seed 101
+     - Schematic, seed 202
+     - Extracted, seed 101
+     - Extracted, seed 202
+   * - tt
+     - 1.21 mV
+     - 1.63 mV
+     - 1.22 mV
+     - 1.53 mV
+   * - ss_hot
+     - 1.28 mV
+     - 1.72 mV
+     - 1.25 mV
+     - 1.60 mV
+   * - ff_cold
+     - 1.19 mV
+     - 1.61 mV
+     - 1.21 mV
+     - 1.51 mV
+   * - ss_cold
+     - 1.18 mV
+     - 1.59 mV
+     - 1.21 mV
+     - 1.50 mV
+
+Seed 202 reads up to 1.72 mV of sigma and a mean +- 3 sigma of -4.92 to 5.42 mV (schematic,
+ss_hot), within the limits of 2.0 mV and 6.0 mV. The spread between seeds is that of a 30-sample
+sigma, about +-25% at 95% confidence, around the prediction of 1.30 mV.
 
 Delay
 -----
 
 The delay bench (benches/delay.sp) finds the trip point with flip low, then steps inp from 20 mV
-below to 20 mV above it and back, with 50 fF on out. The extracted K1 takes 29.2 ns for the rising
-output and 30.1 ns for the falling output at tt, and 26.3 to 34.1 ns over the four corners (rows
-k1_delay_rise and k1_delay_fall of the same sign-off run). The schematic gives 18.7 ns and 19.5 ns
-at tt (``signoff sim signoff/detector.toml delay --schematic --corner tt``). The delay is set by the
-second stage, whose 5 uA branch currents slew o2 once the first stage has amplified the overdrive
-by A1. The extracted wiring of that run adds 24 fF at o2, 24 fF at x1 and 26 fF at x2, which accounts
-for the difference. The delay has no limit of its own, because it is common to both edges of a pulse, and
-the difference between the rising and the falling delay (0.9 ns at tt) is what the pulse width
-sees.
+below to 20 mV above it and back, with 50 fF on out. The extracted K1 takes 26.7 ns for the rising
+output and 29.1 ns for the falling output at tt, and 24.1 to 33.2 ns over the four corners (rows
+k1_delay_rise and k1_delay_fall of the same sign-off run). The schematic gives 18.1 ns and 20.1 ns
+at tt (``signoff sim signoff/detector.toml delay --schematic --corner tt``, run in this session).
+The delay is set by the second stage, whose folded branches carry 10 uA each at balance and swing o2
+once the first stage has amplified the overdrive by A1. The first K1, with 5 uA in each branch, took
+29.2 ns and 30.1 ns at tt (extracted, CI run of commit c3de18d). The extracted wiring adds 24 fF at
+o2, 24 fF at x1 and 26 fF at x2, which accounts for the difference between schematic and layout. The
+delay has no limit of its own, because it is common to both edges of a pulse, and the difference
+between the rising and the falling delay (2.4 ns at tt) is what the pulse width sees.

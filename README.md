@@ -71,6 +71,7 @@ netlist/k1.spice is committed. It must not be edited by hand, because CI rebuild
 | layout | build/gds/k1.gds from layout/k1.py |
 | guard-ring | layout/checks/guard_ring.py on build/gds/k1.gds: the p+ ring around the K1 input pair is closed |
 | lvs-kit | the kit's KLayout LVS on the layouts (layout/lvs_kit.sh), with ptap1 and ntap1 compared as devices |
+| op-check | the operating-point tests of the K1 schematic (tests/test_k1_operating_point.py): the folded branches keep current with the second stage steered, and the second stage has its headroom at the trip point |
 | clean | removes build/ |
 
 ## Continuous integration
