@@ -82,7 +82,7 @@ Findings of the plan review
      - K1 is sized for 1.5 mV of offset sigma (doc/k1.rst), against the limit of 2.0 mV. make
        mc-full reports the Clopper-Pearson bound from 200 samples.
      - Step 1: the K1 sizing (predicted 1.30 mV) and the k1_offset_sigma and k1_offset_3sigma
-       rows at four corners with 30 samples each (CI run of commit 9556457, 1.31 to 1.36 mV).
+       rows at four corners with 30 samples each (CI run of commit 3379ea5, 1.31 to 1.36 mV).
        Step 7: mc-full and tests of the bound at 4 and 5 failures of 200. Not built yet.
    * - R9
      - The swap cancels only the difference of the two K1 thresholds. Their common part moves the

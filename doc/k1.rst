@@ -344,7 +344,10 @@ figures, so the failure was numerical, and the bench keeps the default. Each lev
 a restart for its first point and one for its flip change, and each level fewer needs many more
 points, so the restarts set a floor near 5,000 iterations. At the 0.55 ms that an iteration of the
 extracted K1 takes, and the 0.35 s that reading the models takes, that is about 3 CPU-seconds on
-this machine.
+this machine. In the CI run of commit 3379ea5, scripts/group_cpu.py put 326.5 CPU-seconds between
+the drc and spec lines of the sign-off output, where signoff ran 124 offset runs and 4 delay runs on
+8 cores, about 2.6 a run. The whole sign-off run took 945 CPU-seconds, against 1,888 in the CI run
+of commit c3de18d.
 
 Convergence at ss_cold
 ----------------------
@@ -387,7 +390,7 @@ Measured figures
 ----------------
 
 The figures below are those of ``signoff run signoff/detector.toml`` in the CI run of commit
-9556457, on the extracted K1, with 30 samples at each corner. vos_mv is the mean of V(inp) - V(inn)
+3379ea5, on the extracted K1, with 30 samples at each corner. vos_mv is the mean of V(inp) - V(inn)
 at the four trip points (two polarities, two flip states) and threshold_mv is half the difference
 between the flip states.
 
