@@ -244,7 +244,8 @@ Offset bench
 benches/offset.sp finds the four trip points of a sample in three dc sweeps. Each sweep steps one
 source, s, and behavioural sources turn s into the bench inputs, so that one sweep visits up to four
 windows in turn. Segment 0 drives inn and segment 1 drives inp with flip low, segment 2 drives inp
-and segment 3 drives inn with flip high. Only the first point of a sweep is solved from scratch.
+and segment 3 drives inn with flip high. Every point but the first of a sweep starts from the
+solution of the point before it.
 
 .. list-table::
    :header-rows: 1
@@ -272,12 +273,12 @@ and segment 3 drives inn with flip high. Only the first point of a sweep is solv
 
 The inn windows of the second sweep are centred on the mirror of the inp trip point about voff,
 which is where the inn trip point lies to within twice polarity_mv (polarity_mv is 0.02 to 0.08 mV
-in size at the nominal corners and 0.015 mV under the fault k1_half_width). The coarse point
-found lies within half a step of the trip point, so the window reaches at least 10 mV past the
-mirror, and 15 mV for a trip point midway between two coarse points. Each window of the third sweep
-reaches 1.28 steps of the second sweep either side of the point found there. The trip point is the
-input at which out crosses vdd/2, interpolated between the two points on either side of it, as
-before.
+in size at the nominal corners in the CI run of commit 3379ea5, and 0.015 mV under the fault
+k1_half_width in the fault run below). The coarse point found lies within half a step of the trip
+point, so the window reaches at least 10 mV past the mirror, and 15 mV for a trip point midway
+between two coarse points. Each window of the third sweep reaches 1.28 steps of the second sweep
+either side of the point found there. The trip point is the input at which out crosses vdd/2,
+interpolated between the two points on either side of it, as before.
 
 The bench leaves out every figure when a sweep stops early (ngspice gives up on a point) or when an
 edge of out lies outside its window. out is low at the start of every inp window and high at the
@@ -293,7 +294,7 @@ mV from the mirror of a trip point at 55 mV is found and one 15.3 mV away is not
 transition is located to within half of the 20 uV step, and a sweep that fails at inp = 1.75 V, past
 the trip point, leaves no figure. On the same circuit the earlier bench and this one agree to 0.01
 mV in vos_mv and threshold_mv at the nominal corners tt, ss_hot, ff_cold and ss_cold, schematic and
-extracted.
+extracted (the nominal run.sp of each corner, run in this session with either bench).
 
 Most of the time of a run goes into restarts, not into sweep points. Whenever out or flipb changes
 state between two points, or a point lands within a few uV of a trip point, the plain Newton step
