@@ -34,7 +34,7 @@ def run_bench(tmp_path, bench, include=STANDIN, **params):
     return figures, result.stdout + result.stderr
 
 
-def last_values(log, name):
+def printed_values(log, name):
     return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)]
 
 
@@ -66,7 +66,7 @@ def test_offset_trip_resolution(tmp_path, offset):
     expected = {"trip_a": common + threshold + offset, "trip_b": common - threshold - offset,
                 "trip_c": common - threshold + offset, "trip_d": common + threshold - offset}
     for name, value in expected.items():
-        assert last_values(log, name)[-1] == pytest.approx(value, abs=10.5e-6), log
+        assert printed_values(log, name)[-1] == pytest.approx(value, abs=10.5e-6), log
     assert "vos_mv" in figures, log
 
 
