@@ -11,8 +11,8 @@ Vpd pd 0 0
 Ibias vdd ibias 10u
 Xdut inp inn flip out ibias pd vdd vss k1
 
-* each dc sweep of s visits up to four windows in turn, so that only its first point is solved
-* from scratch. segment 0 drives inn and segment 1 drives inp with flip low, segment 2 drives inp
+* each dc sweep of s visits up to four windows in turn, so that every point but the first starts
+* from the solution of the point before it. segment 0 drives inn and segment 1 drives inp with flip low, segment 2 drives inp
 * and segment 3 drives inn with flip high. a segment steps its input over evenly spaced points from
 * the window centre minus the half width to the centre plus the half width. s below the first
 * segment repeats that segment's first point.

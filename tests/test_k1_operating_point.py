@@ -49,8 +49,8 @@ Xdut inp inn flip out ibias pd vdd vss k1
 
 
 def probes(names, devices_n=NMOS, devices_p=PMOS):
-    lines = [f"print " + " ".join(f"@n.xdut.{device}.nsg13_hv_nmos[{name}]" for name in names) for device in devices_n]
-    lines += [f"print " + " ".join(f"@n.xdut.{device}.nsg13_hv_pmos[{name}]" for name in names) for device in devices_p]
+    lines = ["print " + " ".join(f"@n.xdut.{device}.nsg13_hv_nmos[{name}]" for name in names) for device in devices_n]
+    lines += ["print " + " ".join(f"@n.xdut.{device}.nsg13_hv_pmos[{name}]" for name in names) for device in devices_p]
     return "\n".join(lines)
 
 
@@ -66,8 +66,8 @@ def test_folded_branches_keep_current_when_steered(tmp_path, corner, differentia
     assert least >= 0.3 * values["xm7"]["ids"], values
 
 
-# at the trip point the pairs and mirror devices are saturated, and the folded sources and the
-# mirror, which sit on the self-biased cascodes, are within 20 mV of it
+# at the trip point the two pairs and the second-stage tail cascode are saturated, and the folded
+# sources and the mirror, which sit on the self-biased cascodes, are within 20 mV of saturation
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_second_stage_headroom_at_trip_point(tmp_path, corner):
     half = CORNERS[corner]["vdd"] / 2
