@@ -6,7 +6,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv tools netlist layout guard-ring lvs-kit op-check signoff test clean
+.PHONY: all venv tools netlist layout guard-ring lvs-kit op-check signoff test clean \
+	gmid predict optimise compare compare-offset compare-optimised mc-full
 
 all: signoff
 
@@ -36,6 +37,52 @@ op-check: venv
 
 signoff: venv tools netlist layout
 	signoff run signoff/detector.toml
+
+# sizing library. compare needs the sign-off run's figures (make signoff) and its own Monte
+# Carlo runs, which use a seed of their own
+COMPARE_SEED := 4242
+COMPARE_SAMPLES := 60
+MC_FULL_SAMPLES := 200
+MC_FULL_SEED := 5151
+JOBS ?= $(shell nproc)
+
+gmid: venv
+	$(PYTHON) -m sizer gmid --plot
+
+predict: gmid
+	$(PYTHON) -m sizer predict --verbose
+	$(PYTHON) -m sizer predict --sizes design/sizes.optimised.toml --out build/predict/k1_optimised.csv
+
+optimise: gmid
+	$(PYTHON) -m sizer optimise k1
+
+compare-offset: venv netlist
+	signoff sim signoff/detector.toml offset --schematic --corner tt --samples $(COMPARE_SAMPLES) \
+		--seed $(COMPARE_SEED) --out build/compare/offset_tt -j $(JOBS)
+
+compare-optimised: venv
+	$(PYTHON) -m sizer netlist --sizes design/sizes.optimised.toml --out build/optuna/k1.spice
+	signoff sim signoff/k1_optimised.toml offset --schematic --corner tt --samples $(COMPARE_SAMPLES) \
+		--seed $(COMPARE_SEED) --out build/compare/optimised_tt -j $(JOBS)
+
+# both tables are printed whatever the first one gives
+compare: predict compare-offset compare-optimised
+	@status=0; \
+	$(PYTHON) -m sizer compare || status=1; \
+	$(PYTHON) -m sizer compare --label optimised --predictions build/predict/k1_optimised.csv \
+		--signoff build/compare/optimised_tt/spec/values.csv --corners tt \
+		--offset build/compare/optimised_tt/spec/values.csv || status=1; \
+	exit $$status
+
+# outside CI: the offset prediction against 200 samples at tt and the two extreme corners
+mc-full: predict netlist
+	for corner in tt ss_hot ff_cold; do \
+		signoff sim signoff/detector.toml offset --schematic --corner $$corner --samples $(MC_FULL_SAMPLES) \
+			--seed $(MC_FULL_SEED) --out build/mc_full/offset_$$corner -j $(JOBS) || exit 1; \
+	done
+	$(PYTHON) -m sizer compare --label design --signoff "" --samples $(MC_FULL_SAMPLES) \
+		--offset build/mc_full/offset_tt/spec/values.csv --offset build/mc_full/offset_ss_hot/spec/values.csv \
+		--offset build/mc_full/offset_ff_cold/spec/values.csv
 
 # pytest exits 5 when it collected no test
 test: venv tools

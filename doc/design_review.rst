@@ -65,8 +65,10 @@ Findings of the plan review
        A 16 kOhm rppd at w 1 um matches to 0.32% and alone gives 0.21 ns.
      - high
      - rppd at w 3 um.
-     - Step 2: sizer tests of the sensitivity against a second simulation. Step 7: lock point
-       rows under mismatch. Not built yet.
+     - tests/test_tau_sensitivity.py: the sizer's sensitivity (0.64 ns per 1% at 50 ns edges,
+       0.95 ns at 10 ns) against ngspice transients within 2%, and the rppd pair mismatch from the
+       kit (0.32% at w 1 um, 0.097% at w 3 um). Step 3: the differentiator at w 3 um. Step 7: lock
+       point rows under mismatch. Not built yet.
    * - R7
      - One loop run takes far more than the planned CPU time (170 s for 300 devices over 32 us),
        so CI could not end within 60 minutes on two cores.
@@ -231,7 +233,9 @@ Findings of the review after K1
        fixed-seed runs in CI.
      - high
      - 60 samples at tt in CI with their +-18% band, 200 samples in make mc-full.
-     - Step 2: sizer compare in CI, mc-full report. Not built yet.
+     - make compare in .ci/run: the offset prediction against 60 samples at tt, with the band of
+       -15% to +22% printed beside it (doc/sizer.rst). make mc-full, outside CI: 200 samples at
+       tt, ss_hot and ff_cold, 0.967 to 0.969 of the simulated sigma in the run of doc/sizer.rst.
    * - R20
      - The threshold follows iref as its square root, so an iref 8% low or 12% high takes it out
        of 45 to 55 mV, while every bench feeds an ideal 10 uA.

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import netlist
+from . import compare, gmid, netlist, optimise, predict
 
 
 def main(argv=None):
@@ -11,6 +11,10 @@ def main(argv=None):
     )
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
     netlist.add_parser(commands)
+    gmid.add_parser(commands)
+    predict.add_parser(commands)
+    compare.add_parser(commands)
+    optimise.add_parser(commands)
 
     args = parser.parse_args(argv)
     return args.run(args)

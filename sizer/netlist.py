@@ -40,11 +40,15 @@ class Problems:
 # reading the sizes
 
 def load_sizes(path):
+    return load_toml(path, "sizes file")
+
+
+def load_toml(path, kind="file"):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise SizesError(f"{path}: no such sizes file") from None
+        raise SizesError(f"{path}: no such {kind}") from None
     except OSError as error:
         raise SizesError(f"{path}: cannot be read ({error.strerror})") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:

@@ -1,4 +1,7 @@
 import json
+import os
+import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +13,37 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 DELETE = object()
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def run_k1(folder, corner, control, vinp=1.6):
+    """Runs the K1 schematic at a corner with inn at 1.6 V, inp at vinp and the given control
+    lines, and returns what ngspice printed."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    (folder / ".spiceinit").write_text("".join(
+        f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
+    deck = folder / "k1_op.sp"
+    deck.write_text(f"""* k1 operating point
+.lib {KIT / 'models' / 'cornerMOShv.lib'} mos_{corner['process']}
+.lib {KIT / 'models' / 'cornerRES.lib'} res_{corner.get('res', 'typ')}
+.include {ROOT / 'netlist' / 'k1.spice'}
+.temp {corner['temp']}
+Vdd vdd 0 {corner['vdd']}
+Vss vss 0 0
+Vinp inp 0 {vinp}
+Vinn inn 0 1.6
+Vflip flip 0 0
+Vpd pd 0 0
+Ibias vdd ibias 10u
+Xdut inp inn flip out ibias pd vdd vss k1
+.control
+set num_threads=1
+{control}
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    return result.stdout + result.stderr
 
 
 def set_key(table, key, value):

@@ -1,14 +1,11 @@
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import run_k1
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 LIMITS = tomllib.loads((ROOT / "signoff" / "detector.limits.toml").read_text())
 K1_CORNERS = next(row["corners"] for row in LIMITS["spec"] if row["name"] == "k1_offset_sigma")
 CORNERS = {corner["name"]: corner for corner in LIMITS["corner"] if corner["name"] in K1_CORNERS}
@@ -19,33 +16,11 @@ PMOS = ["xm9", "xm10", "xm11", "xm12"]
 
 def operating_point(folder, corner, control):
     """Device values of the schematic K1 at a corner, as the control lines print them."""
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    (folder / ".spiceinit").write_text("".join(
-        f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
-    deck = folder / "k1_op.sp"
-    deck.write_text(f"""* k1 operating point
-.lib {KIT / 'models' / 'cornerMOShv.lib'} mos_{corner['process']}
-.lib {KIT / 'models' / 'cornerRES.lib'} res_{corner.get('res', 'typ')}
-.include {ROOT / 'netlist' / 'k1.spice'}
-.temp {corner['temp']}
-Vdd vdd 0 {corner['vdd']}
-Vss vss 0 0
-Vinp inp 0 1.6
-Vinn inn 0 1.6
-Vflip flip 0 0
-Vpd pd 0 0
-Ibias vdd ibias 10u
-Xdut inp inn flip out ibias pd vdd vss k1
-.control
-{control}
-.endc
-.end
-""")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = run_k1(folder, corner, control)
     values = {}
-    for device, name, value in VALUE.findall(result.stdout):
+    for device, name, value in VALUE.findall(log):
         values.setdefault(device, {})[name] = abs(float(value))
-    return values, result.stdout + result.stderr
+    return values, log
 
 
 def probes(names, devices_n=NMOS, devices_p=PMOS):

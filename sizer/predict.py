@@ -1,0 +1,291 @@
+import math
+import sys
+
+from . import equations, gmid, mismatch, netlist
+
+DEFAULT_CONFIG = "signoff/detector.toml"
+DEFAULT_TABLES = "build/gmid"
+DEFAULT_OUT = "build/predict/k1.csv"
+
+# drain-source voltages of the table lookups. The cascoded sinks and sources sit near the 0.3 V
+# of the self-biased cascode (0.30 to 0.41 V at tt), and the two pairs have 1.4 to 1.9 V at tt,
+# for which vdd/2 stands in. The threshold sink's drain is estimated, because its narrow, short
+# channel makes its current follow the drain voltage.
+LOW_VDS = 0.3
+
+# figures, their rows in the sign-off configuration and their units
+FIGURES = {
+    "k1_offset_sigma": "mV",
+    "k1_threshold": "mV",
+    "k1_current": "uA",
+}
+
+
+class PredictError(Exception):
+    pass
+
+
+# configuration
+
+def load_toml(path):
+    try:
+        return netlist.load_toml(path)
+    except netlist.SizesError as error:
+        raise PredictError(str(error)) from None
+
+
+def read_config(path):
+    """Corners and spec rows of a sign-off configuration, with its included files."""
+    config = load_toml(path)
+    corners, rows = {}, {}
+    tables = [config]
+    for included in ([config["include"]] if isinstance(config.get("include"), str) else config.get("include", [])):
+        tables.append(load_toml(included))
+    for table in tables:
+        for corner in table.get("corner", []):
+            corners[corner["name"]] = corner
+        for row in table.get("spec", []):
+            rows[row["name"]] = row
+    return corners, rows
+
+
+def figure_corners(rows, figure):
+    if figure not in rows:
+        raise PredictError(f"the sign-off configuration has no row {figure}")
+    corners = rows[figure].get("corners")
+    if not corners:
+        raise PredictError(f"row {figure} names no corners")
+    return list(corners)
+
+
+# devices
+
+def device(sizes, name):
+    """Total width, finger width and length of a transistor, in um."""
+    table = sizes.get("mos", {}).get(name)
+    if table is None:
+        raise PredictError(f"sizes: no device mos.{name}")
+    return table["w"] * table.get("m", 1), table["w"] / table.get("ng", 1), table["l"]
+
+
+def drain_current(table, sizes, name, vgs, vds):
+    width, finger, length = device(sizes, name)
+    return table.lookup(length, vds, w_um=finger, vgs_v=vgs)["id_w_a_um"] * width
+
+
+def gate_voltage(table, sizes, name, current, vds):
+    width, finger, length = device(sizes, name)
+    return table.lookup(length, vds, w_um=finger, id_w=current / width)["vgs_v"]
+
+
+def transconductance(table, sizes, name, current, vds):
+    width, finger, length = device(sizes, name)
+    return table.lookup(length, vds, w_um=finger, id_w=current / width)["gm_id"] * current
+
+
+# K1
+
+def k1_operating_point(sizes, nmos, pmos, coefficients, corner):
+    """Currents, transconductances and gains of K1 at its trip point, from the bias plan."""
+    vdd = corner["vdd"]
+    high_vds = vdd / 2
+    reference = sizes["bias"]["ibias"] * 1e-6
+    point = {"reference": reference}
+
+    # nmos mirror from the reference
+    vbn = gate_voltage(nmos, sizes, "mbb", reference, LOW_VDS)
+    point["vbn"] = vbn
+    point["tail1"] = drain_current(nmos, sizes, "m4", vbn, LOW_VDS)
+    point["tail2"] = drain_current(nmos, sizes, "m8", vbn, LOW_VDS)
+    point["pbias"] = drain_current(nmos, sizes, "mnp1", vbn, LOW_VDS)
+
+    # the threshold sink's drain sits one switch gate-source voltage below vdd, where the
+    # switch's gate is, and never above the load node
+    loads = sizes["res"]["r1"]
+    point["r_load"] = coefficients.rppd.resistance(
+        loads["w"], loads["l"], loads.get("b", 0), corner.get("res", "typ"), corner["temp"])
+    threshold = drain_current(nmos, sizes, "mos", vbn, high_vds)
+    for _ in range(2):
+        load_node = vdd - point["r_load"] * (point["tail1"] + threshold) / 2
+        switch = gate_voltage(nmos, sizes, "ms1", threshold, LOW_VDS)
+        point["threshold_vds"] = min(vdd - switch, load_node)
+        threshold = drain_current(nmos, sizes, "mos", vbn, point["threshold_vds"])
+    point["threshold_current"] = threshold
+    point["load_node"] = load_node
+
+    # pmos mirror for the folded sources
+    vbp = gate_voltage(pmos, sizes, "mpb", point["pbias"], LOW_VDS)
+    point["vsg_p"] = vbp
+    point["fold"] = drain_current(pmos, sizes, "m9", vbp, LOW_VDS)
+
+    # input pair at the trip point, where the threshold current unbalances it
+    tail, threshold = point["tail1"], point["threshold_current"]
+    if threshold >= tail:
+        raise PredictError(f"{corner['name']}: threshold current {threshold * 1e6:.2f} uA exceeds the tail")
+    point["i1"] = (tail + threshold) / 2
+    point["i2"] = (tail - threshold) / 2
+    point["gm1"] = transconductance(nmos, sizes, "m1", point["i1"], high_vds)
+    point["gm2"] = transconductance(nmos, sizes, "m2", point["i2"], high_vds)
+    point["gm_pair"] = (point["gm1"] + point["gm2"]) / 2
+
+    point["a1"] = point["gm_pair"] * point["r_load"]
+
+    # folded second stage
+    point["i5"] = point["tail2"] / 2
+    point["i13"] = point["fold"] - point["i5"]
+    if point["i13"] <= 0:
+        raise PredictError(f"{corner['name']}: the folded sources do not exceed the second-stage branch current")
+    point["gm5"] = transconductance(nmos, sizes, "m5", point["i5"], high_vds)
+    point["gm9"] = transconductance(pmos, sizes, "m9", point["fold"], LOW_VDS)
+    point["gm13"] = transconductance(nmos, sizes, "m13", point["i13"], LOW_VDS)
+    return point
+
+
+def k1_offset_terms(sizes, point, coefficients):
+    """Offset sigma of each source in V, at the input of its own stage."""
+    nmos, pmos, rppd = coefficients.nmos, coefficients.pmos, coefficients.rppd
+
+    def area(name):
+        table = sizes["mos"][name]
+        return table["w"], table["l"], table.get("m", 1)
+
+    pair_ratio = (point["tail1"] / 2) / point["gm_pair"]
+    loads = sizes["res"]["r1"]
+    first = {
+        "pair threshold": nmos.pair_vt_sigma(*area("m1")),
+        "pair current factor": equations.beta_offset(
+            i_over_gm=pair_ratio, sigma_beta=nmos.pair_beta_sigma(*area("m1"))),
+        "loads": equations.load_offset(
+            i_over_gm=pair_ratio, sigma_load=rppd.pair_sigma(loads["w"], loads["l"], loads.get("b", 0))),
+    }
+
+    gm5 = point["gm5"]
+    second = {
+        "XM5, XM6 threshold": nmos.pair_vt_sigma(*area("m5")),
+        "XM5, XM6 current factor": point["i5"] / gm5 * nmos.pair_beta_sigma(*area("m5")),
+        "XM9, XM10 threshold": point["gm9"] / gm5 * pmos.pair_vt_sigma(*area("m9")),
+        "XM9, XM10 current factor": point["fold"] / gm5 * pmos.pair_beta_sigma(*area("m9")),
+        "XM13, XM14 threshold": point["gm13"] / gm5 * nmos.pair_vt_sigma(*area("m13")),
+        "XM13, XM14 current factor": point["i13"] / gm5 * nmos.pair_beta_sigma(*area("m13")),
+    }
+    return first, second
+
+
+def root_sum_square(values):
+    return math.sqrt(sum(value**2 for value in values))
+
+
+def k1_figures(sizes, nmos, pmos, coefficients, corner):
+    point = k1_operating_point(sizes, nmos, pmos, coefficients, corner)
+    first, second = k1_offset_terms(sizes, point, coefficients)
+    sigma = equations.two_stage_sigma(
+        first_sigma=root_sum_square(first.values()),
+        second_sigma=root_sum_square(second.values()),
+        first_gain=point["a1"])
+    current = (point["reference"] + point["pbias"] + point["tail1"]
+               + point["threshold_current"] + 2 * point["fold"])
+    figures = {
+        "k1_offset_sigma": sigma * 1e3,
+        "k1_threshold": point["threshold_current"] / point["gm_pair"] * 1e3,
+        "k1_current": current * 1e6,
+    }
+    return figures, point, (first, second)
+
+
+class Tables:
+    """gm/ID tables by device and corner, read once."""
+
+    def __init__(self, directory):
+        self.directory = directory
+        self.cache = {}
+
+    def get(self, device_name, corner):
+        key = (device_name, corner)
+        if key not in self.cache:
+            try:
+                self.cache[key] = gmid.load_table(self.directory, device_name, corner)
+            except gmid.GmidError as error:
+                raise PredictError(str(error)) from None
+        return self.cache[key]
+
+
+def predict(sizes, config_path, tables, coefficients):
+    """(corner, figure, value, unit) rows for every corner of each figure's row."""
+    corners, rows = read_config(config_path)
+    wanted = {}
+    for figure in FIGURES:
+        for name in figure_corners(rows, figure):
+            if name not in corners:
+                raise PredictError(f"row {figure} names corner {name}, which the configuration does not define")
+            wanted.setdefault(name, []).append(figure)
+
+    results, details = [], {}
+    for name in corners:
+        if name not in wanted:
+            continue
+        corner = corners[name]
+        try:
+            figures, point, terms = k1_figures(
+                sizes, tables.get("nmos", name), tables.get("pmos", name), coefficients, corner)
+        except gmid.GmidError as error:
+            raise PredictError(f"{name}: {error}") from None
+        details[name] = (point, terms)
+        for figure in wanted[name]:
+            results.append((name, figure, figures[figure], FIGURES[figure]))
+    return results, details
+
+
+def write_csv(path, rows, command):
+    lines = [f"# generated by {command}", "corner,figure,value,unit"]
+    lines += [f"{corner},{figure},{value:.6g},{unit}" for corner, figure, value, unit in rows]
+    netlist.write(path, "\n".join(lines) + "\n")
+
+
+def print_details(details, file=sys.stdout):
+    for name, (point, terms) in details.items():
+        print(f"{name}: tail {point['tail1'] * 1e6:.2f} uA, threshold current "
+              f"{point['threshold_current'] * 1e6:.3f} uA at {point['threshold_vds']:.2f} V, gm1 {point['gm1'] * 1e6:.1f} uS, "
+              f"gm2 {point['gm2'] * 1e6:.1f} uS, load {point['r_load'] / 1e3:.2f} kOhm, A1 {point['a1']:.2f}, "
+              f"gm5 {point['gm5'] * 1e6:.1f} uS, gm9 {point['gm9'] * 1e6:.1f} uS, "
+              f"gm13 {point['gm13'] * 1e6:.1f} uS, folded source {point['fold'] * 1e6:.2f} uA", file=file)
+        first, second = terms
+        for term, value in first.items():
+            print(f"{name}:   {term:26s} {value * 1e3:.3f} mV at the input", file=file)
+        for term, value in second.items():
+            print(f"{name}:   {term:26s} {value * 1e3:.3f} mV at the second stage, "
+                  f"{value / point['a1'] * 1e3:.3f} mV at the input", file=file)
+
+
+def run(args):
+    try:
+        sizes = netlist.load_sizes(args.sizes)
+        problems = netlist.Problems()
+        netlist.check_sizes(sizes, problems)
+        if problems:
+            raise PredictError(f"{args.sizes}: " + "; ".join(problems.lines))
+        coefficients = mismatch.load()
+        rows, details = predict(sizes, args.config, Tables(args.tables), coefficients)
+    except (PredictError, netlist.SizesError, mismatch.MismatchError) as error:
+        print(f"sizer predict: {error}", file=sys.stderr)
+        print(f"sizer predict: {args.out} not written", file=sys.stderr)
+        return 1
+
+    command = (f"python -m sizer predict --sizes {netlist.shown(args.sizes)} --config {args.config} "
+               f"--tables {args.tables} --out {args.out}")
+    write_csv(args.out, rows, command)
+    if args.verbose:
+        print_details(details)
+    for corner, figure, value, unit in rows:
+        print(f"sizer predict: {figure:16s} {corner:8s} {value:9.4g} {unit}")
+    print(f"sizer predict: wrote {args.out}")
+    return 0
+
+
+def add_parser(commands):
+    parser = commands.add_parser("predict", help="predict K1's offset sigma, threshold and current per corner")
+    parser.add_argument("--sizes", default=netlist.DEFAULT_SIZES, help=f"sizes file (default {netlist.DEFAULT_SIZES})")
+    parser.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration (default {DEFAULT_CONFIG})")
+    parser.add_argument("--tables", default=DEFAULT_TABLES, help=f"gm/ID tables (default {DEFAULT_TABLES})")
+    parser.add_argument("--out", default=DEFAULT_OUT, help=f"predictions to write (default {DEFAULT_OUT})")
+    parser.add_argument("-v", "--verbose", action="store_true", help="print the operating point and each offset term")
+    parser.set_defaults(run=run)
