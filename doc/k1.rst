@@ -217,6 +217,10 @@ the trip point at tt, with the 15 uA folded sources):
 The cascodes, the switches and the threshold current add nothing to the offset, because the offset
 figure is the mean over both flip states, in which the same XMOS current flows.
 
+``python -m sizer predict`` makes the same calculation from the gm/ID tables at each corner
+(doc/sizer.rst). It gives 1.304 mV at tt and 1.27 to 1.36 mV over the four corners, where the
+current-factor term of the pair also holds the kit's 3 nm width and length draws.
+
 The predicted 1.30 mV meets the design target of 1.5 mV, which leaves room for a 30-sample sigma
 that reads up to 1.28 times low against the limit of 2.0 mV. The second stage was enlarged to reach
 it. With XM5 and XM6 at 6 / 2, XM9 and XM10 at 4 / 2 and XM13 and XM14 at 4 / 4 the same calculation

@@ -273,9 +273,11 @@ follow. The constraints hold at every K1 corner:
 
 The threshold band leaves the pair gm about +-3% across the corners, and the current and the
 steered branch leave the folded source a band of about 10%, so the pair's W/L is searched from 2.2
-to 3.0 and the folded source's from 2.5 to 3.2. With the full W/L ranges, 300 trials found a
-single feasible trial, design/sizes.toml itself. The load runs from 30 to 75 um, so the first-stage
-output stays above 2 V at 3.0 V. The first trial is design/sizes.toml.
+to 3.0 and the folded source's from 2.5 to 3.2. In 300-trial studies run while the library was
+written, W/L ranges of 1 to 6 for both gave a single feasible trial, design/sizes.toml itself, and
+the narrow folded-source range alone gave 128 feasible trials, none smaller than
+design/sizes.toml. The load runs from 30 to 75 um, so the first-stage output stays above 2 V at
+3.0 V. The first trial is design/sizes.toml.
 
 The sampler is optuna's TPE sampler with a fixed seed (2718) and multivariate sampling, and the
 study has a fixed count of trials (1,000), so two runs give the same trials
@@ -368,6 +370,65 @@ Monte Carlo run with another sample count exits with status 1. make compare hold
 A sigma of 60 samples lies within -15% to +22% of the true sigma at 95% confidence (chi-square
 with 59 degrees of freedom), and compare prints that band beside the line. Both 60-sample runs use
 the same seed, so the two sets of sizes see the same draws.
+
+The compare table of the CI run of commit df27cd0 (the sign-off figures are from the extracted
+layout, the offset runs from the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - Figure
+     - Corner
+     - Predicted
+     - Simulated
+     - Ratio
+   * - design
+     - k1_current
+     - tt, ss_hot, ff_cold
+     - 72.62, 72.62, 73.10 uA
+     - 73.89, 73.85, 74.46 uA
+     - 0.983, 0.983, 0.982
+   * - design
+     - k1_threshold
+     - tt, ss_hot, ff_cold
+     - 46.24, 54.59, 47.74 mV
+     - 46.76, 50.34, 51.41 mV
+     - 0.989, 1.085, 0.929
+   * - design
+     - k1_offset_sigma
+     - tt
+     - 1.304 mV
+     - 1.567 mV
+     - 0.832
+   * - optimised
+     - k1_current
+     - tt
+     - 71.22 uA
+     - 72.56 uA
+     - 0.982
+   * - optimised
+     - k1_threshold
+     - tt
+     - 45.72 mV
+     - 46.30 mV
+     - 0.987
+   * - optimised
+     - k1_offset_sigma
+     - tt
+     - 1.443 mV
+     - 1.682 mV
+     - 0.858
+
+The threshold is the least certain prediction. The switch and the threshold sink are read without
+their body effect, so the sink's drain voltage comes out 0.3 to 0.4 V high (2.54 V against 2.19 V
+at tt), and the narrow-finger interpolation is coarse between 0.5 and 2 um. The offset lines sit
+17% and 14% below their 60-sample runs, which read high for this seed: the 200-sample runs of make
+mc-full put the same prediction 3% low.
+
+In that CI run the two 60-sample runs and the rest of make compare took 516 CPU-seconds (8.6
+CPU-minutes, about 4.2 CPU-seconds an offset run), against the 2 CPU-minutes at which the plan
+prices the offset prediction. The whole run took 34.2 CPU-minutes against the plan's 105.
 
 make mc-full repeats the offset comparison with 200 samples at tt, ss_hot and ff_cold (seed 5151),
 whose band is -9% to +11%. It is not run in CI, as it takes about 45 CPU-minutes. The run of this

@@ -229,6 +229,8 @@ def predict(sizes, config_path, tables, coefficients):
                 sizes, tables.get("nmos", name), tables.get("pmos", name), coefficients, corner)
         except gmid.GmidError as error:
             raise PredictError(f"{name}: {error}") from None
+        except KeyError as error:
+            raise PredictError(f"sizes: no {error.args[0]} where K1 needs one") from None
         details[name] = (point, terms)
         for figure in wanted[name]:
             results.append((name, figure, figures[figure], FIGURES[figure]))

@@ -128,6 +128,13 @@ def test_missing_device_fails(synthetic):
         predict.predict(sizes, synthetic / "config.toml", predict.Tables(synthetic / "gmid"), mismatch.load("/opt/pdk"))
 
 
+def test_missing_load_fails(synthetic):
+    sizes = copy.deepcopy(SIZES)
+    del sizes["res"]["r1"]
+    with pytest.raises(predict.PredictError, match="sizes: no r1"):
+        predict.predict(sizes, synthetic / "config.toml", predict.Tables(synthetic / "gmid"), mismatch.load("/opt/pdk"))
+
+
 def test_row_with_undefined_corner_fails(synthetic, tmp_path):
     config = tmp_path / "config.toml"
     config.write_text(CONFIG.replace('corners = ["tt", "hot"]\n\n[[spec]]\nname = "k1_current"',
