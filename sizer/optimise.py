@@ -139,8 +139,6 @@ def study_objects(storage, study_name, seed, join):
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
-    if storage is None:
-        return optuna.create_study(study_name=study_name, sampler=sampler, direction="minimize")
     if not join:
         try:
             optuna.delete_study(study_name=study_name, storage=storage)
@@ -150,16 +148,15 @@ def study_objects(storage, study_name, seed, join):
                                direction="minimize", load_if_exists=join)
 
 
-def keep(study, storage):
+def keep(study_name, memory, storage):
     """Copies a study run in memory into a database, in place of any study of its name."""
     import optuna
 
     try:
-        optuna.delete_study(study_name=study.study_name, storage=storage)
+        optuna.delete_study(study_name=study_name, storage=storage)
     except KeyError:
         pass
-    optuna.copy_study(from_study_name=study.study_name, from_storage=study._storage,
-                      to_storage=storage, to_study_name=study.study_name)
+    optuna.copy_study(from_study_name=study_name, from_storage=memory, to_storage=storage, to_study_name=study_name)
 
 
 def run_study(sizes, model, trials, seed, storage, study_name, join=False):
@@ -248,14 +245,17 @@ def run(args):
         return 1
     storage = args.storage or f"sqlite:///{DEFAULT_STORAGE_DIR}/k1.db"
 
+    import optuna
+
+    memory = optuna.storages.InMemoryStorage() if args.storage is None else None
     try:
         sizes = netlist.load_sizes(args.sizes)
         model = Model(args.config, args.tables)
         study, best, today, elapsed = run_study(
-            sizes, model, args.trials, args.seed, args.storage, args.study, args.join)
-        if args.storage is None:
+            sizes, model, args.trials, args.seed, args.storage or memory, args.study, args.join)
+        if memory is not None:
             Path(DEFAULT_STORAGE_DIR).mkdir(parents=True, exist_ok=True)
-            keep(study, storage)
+            keep(args.study, memory, storage)
     except (OptimiseError, predict.PredictError, netlist.SizesError, mismatch.MismatchError, gmid.GmidError) as error:
         print(f"sizer optimise: {error}", file=sys.stderr)
         return 1
