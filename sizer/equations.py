@@ -208,8 +208,6 @@ def pulse_width(*, resistance, capacitance, swing, rise_time, threshold):
     return crossings[1] - crossings[0]
 
 
-# high-swing cascode mirror
-
 def rise_time_error_per_tau(*, resistance, capacitance, swing, rise_time, threshold):
     """rise-time error of a pulse-width measurement per unit of relative R C change.
 
@@ -222,6 +220,8 @@ def rise_time_error_per_tau(*, resistance, capacitance, swing, rise_time, thresh
         raise ValueError("threshold must lie below the pulse height")
     return TAU_ERROR(resistance, capacitance, swing, rise_time, threshold)
 
+
+# high-swing cascode mirror
 
 def cascode_bias_ratio(*, mirror_width, mirror_length):
     """W4/L4 of the cascode bias device, W8 / (4 L8), eq. 6.8 (6.7 with W7/L7 = W8/L8)."""

@@ -94,15 +94,7 @@ class Model:
     """Predictions of a set of sizes at every K1 corner, with the tables read once."""
 
     def __init__(self, config_path, tables_dir):
-        corners, rows = predict.read_config(config_path)
-        names = []
-        for figure in predict.FIGURES:
-            for name in predict.figure_corners(rows, figure):
-                if name not in corners:
-                    raise OptimiseError(f"row {figure} names corner {name}, which the configuration does not define")
-                if name not in names:
-                    names.append(name)
-        self.corners = [corners[name] for name in names]
+        self.corners = [corner for corner, _ in predict.wanted_corners(config_path)]
         self.tables = predict.Tables(tables_dir)
         self.coefficients = mismatch.load()
 

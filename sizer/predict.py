@@ -209,8 +209,8 @@ class Tables:
         return self.cache[key]
 
 
-def predict(sizes, config_path, tables, coefficients):
-    """(corner, figure, value, unit) rows for every corner of each figure's row."""
+def wanted_corners(config_path):
+    """Corners that a figure's row names, in the configuration's order, each with its figures."""
     corners, rows = read_config(config_path)
     wanted = {}
     for figure in FIGURES:
@@ -218,12 +218,14 @@ def predict(sizes, config_path, tables, coefficients):
             if name not in corners:
                 raise PredictError(f"row {figure} names corner {name}, which the configuration does not define")
             wanted.setdefault(name, []).append(figure)
+    return [(corners[name], wanted[name]) for name in corners if name in wanted]
 
+
+def predict(sizes, config_path, tables, coefficients):
+    """(corner, figure, value, unit) rows for every corner of each figure's row."""
     results, details = [], {}
-    for name in corners:
-        if name not in wanted:
-            continue
-        corner = corners[name]
+    for corner, figures_wanted in wanted_corners(config_path):
+        name = corner["name"]
         try:
             figures, point, terms = k1_figures(
                 sizes, tables.get("nmos", name), tables.get("pmos", name), coefficients, corner)
@@ -232,7 +234,7 @@ def predict(sizes, config_path, tables, coefficients):
         except KeyError as error:
             raise PredictError(f"sizes: no {error.args[0]} where K1 needs one") from None
         details[name] = (point, terms)
-        for figure in wanted[name]:
+        for figure in figures_wanted:
             results.append((name, figure, figures[figure], FIGURES[figure]))
     return results, details
 
