@@ -66,7 +66,7 @@ def is_number(value):
 
 
 def read_corners(limits_path):
-    """Corners of the limits file as dicts of name, process, vdd and temp, in file order."""
+    """Corners of the limits file as dicts of name, process, vdd, temp, res and cap, in file order."""
     try:
         limits = load_toml(limits_path, "limits file")
     except SizesError as error:
@@ -103,7 +103,8 @@ def read_corners(limits_path):
             problems.append(f"{label}: given twice")
             continue
         corners.append({"name": name, "process": table["process"],
-                        "vdd": float(table["vdd"]), "temp": float(table["temp"])})
+                        "vdd": float(table["vdd"]), "temp": float(table["temp"]),
+                        "res": table.get("res", "typ"), "cap": table.get("cap", "typ")})
 
     if problems:
         raise GmidError("\n".join(f"{limits_path}: {line}" for line in problems))

@@ -17,5 +17,8 @@ RPPD_MIN_WIDTH = 0.50
 # match the netlist.
 TAP_MIN_SIZE = 0.78
 
+# cap_cmim width and length, in um, cmim_minLW in sg13g2_tech.json
+CMIM_MIN_SIZE = 1.14
+
 # sizes are compared with this margin so that 0.45 written in TOML meets 0.45
 MARGIN = 1e-9

@@ -10,6 +10,8 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 MOS_LIBRARY = "sg13g2_moshv_mismatch.lib"
 RES_LIBRARY = "resistors_mod_mismatch.lib"
 RES_CORNERS = "cornerRES.lib"
+CAP_LIBRARY = "capacitors_mod.lib"
+CAP_CORNERS = "cornerCAP.lib"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -167,10 +169,56 @@ def read_rppd(path, corners_path):
 
 
 @dataclass(frozen=True)
+class Cmim:
+    """cap_cmim area and perimeter capacitance, in F/um2 and F/um, by corner."""
+
+    carea: dict
+    cjsw: float
+
+    def capacitance(self, w_um, l_um, corner="typ"):
+        if corner not in self.carea:
+            raise MismatchError(f"{CAP_CORNERS}: no cap_carea for cap_{corner}")
+        return self.carea[corner] * w_um * l_um + self.cjsw * 2 * (w_um + l_um)
+
+    def square_side(self, capacitance, corner="typ"):
+        """side in um of the square cap_cmim of the given capacitance."""
+        if corner not in self.carea:
+            raise MismatchError(f"{CAP_CORNERS}: no cap_carea for cap_{corner}")
+        area, perimeter = self.carea[corner], 4 * self.cjsw
+        return (-perimeter + math.sqrt(perimeter**2 + 4 * area * capacitance)) / (2 * area)
+
+
+def product(text, name, path):
+    """a parameter written as a number or a product of numbers (0.9*1.5E-15)."""
+    match = re.search(rf"(?<![\w.]){re.escape(name)}\s*=\s*({NUMBER}(?:\s*\*\s*{NUMBER})*)(?![\w.*])", text)
+    if not match:
+        raise MismatchError(f"{path}: no value for {name}")
+    value = 1.0
+    for factor in match.group(1).split("*"):
+        value *= float(factor)
+    return value
+
+
+def read_cmim(path, corners_path):
+    body = subcircuit(strip_comments(read_text(path)), "cap_cmim", path)
+    model = re.search(r"(?im)^\.model\s+cmim_core\s+C\s*\((.*?)\)", strip_comments(read_text(path)))
+    if not model:
+        raise MismatchError(f"{path}: no model cmim_core")
+    if "cmim_core" not in body:
+        raise MismatchError(f"{path}: cap_cmim does not use cmim_core")
+    corners_text = strip_comments(read_text(corners_path))
+    carea = {}
+    for corner in ("typ", "wcs", "bcs"):
+        carea[corner] = product(section(corners_text, f"cap_{corner}", corners_path), "cap_carea", corners_path)
+    return Cmim(carea=carea, cjsw=parameter(model.group(1), "CJSW", path))
+
+
+@dataclass(frozen=True)
 class Coefficients:
     nmos: MosMismatch
     pmos: MosMismatch
     rppd: RppdMismatch
+    cmim: Cmim
     sources: tuple
 
 
@@ -179,9 +227,12 @@ def load(pdk_root=None):
     mos_path = directory / MOS_LIBRARY
     res_path = directory / RES_LIBRARY
     corners_path = directory / RES_CORNERS
+    cap_path = directory / CAP_LIBRARY
+    cap_corners_path = directory / CAP_CORNERS
     return Coefficients(
         nmos=read_mos(mos_path, "nmos"),
         pmos=read_mos(mos_path, "pmos"),
         rppd=read_rppd(res_path, corners_path),
-        sources=(str(mos_path), str(res_path), str(corners_path)),
+        cmim=read_cmim(cap_path, cap_corners_path),
+        sources=(str(mos_path), str(res_path), str(corners_path), str(cap_path), str(cap_corners_path)),
     )

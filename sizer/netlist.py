@@ -2,6 +2,7 @@ import math
 import os
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -9,15 +10,40 @@ import jinja2
 from . import kit
 
 DEFAULT_SIZES = "design/sizes.toml"
-DEFAULT_TEMPLATE = "sizer/templates/k1.spice.j2"
-DEFAULT_OUT = "netlist/k1.spice"
 
 DEVICE_FIELDS = {
     "mos": ("w", "l", "ng", "m"),
     "res": ("w", "l", "b"),
     "tap": ("w", "l"),
+    "cap": ("w", "l"),
 }
 BIAS_FIELDS = ("ibias",)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    groups: tuple
+    # K1's tables stand at the top of the sizes file, every other cell has a table of its own
+    table: str = ""
+
+    @property
+    def template(self):
+        return f"sizer/templates/{self.name}.spice.j2"
+
+    @property
+    def out(self):
+        return f"netlist/{self.name}.spice"
+
+
+CELLS = {
+    "k1": Cell("k1", ("bias", "mos", "res", "tap")),
+    "bias_mirror": Cell("bias_mirror", ("mos", "res"), "bias_mirror"),
+    "reference": Cell("reference", ("design", "mos", "res", "cap"), "reference"),
+    "differentiator": Cell("differentiator", ("design", "mos", "res", "cap"), "differentiator"),
+    "input_selector": Cell("input_selector", ("mos",), "input_selector"),
+}
+CELL_TABLES = {cell.table: cell for cell in CELLS.values() if cell.table}
 
 
 class SizesError(Exception):
@@ -119,14 +145,71 @@ def check_res(problems, key, table):
         check_count(problems, f"{key}.b", table["b"], "bend count", 0)
 
 
+def check_cap(problems, key, table):
+    for field, what in (("w", "width"), ("l", "length")):
+        if field in table and check_positive(problems, f"{key}.{field}", table[field], what):
+            check_minimum(problems, f"{key}.{field}", table[field], kit.CMIM_MIN_SIZE, "cap_cmim minimum")
+
+
 def check_tap(problems, key, table):
     for field, what in (("w", "width"), ("l", "length")):
         if field in table and check_positive(problems, f"{key}.{field}", table[field], what):
             check_minimum(problems, f"{key}.{field}", table[field], kit.TAP_MIN_SIZE, "ptap1 and ntap1 minimum")
 
 
+def check_devices(problems, group_key, group, content):
+    if not isinstance(content, dict):
+        problems.add(group_key, "must be a table of devices")
+        return
+    fields = DEVICE_FIELDS[group]
+    for name, table in content.items():
+        key = f"{group_key}.{name}"
+        if not isinstance(table, dict):
+            problems.add(key, "must be a device table")
+            continue
+        for field in table:
+            if field not in fields:
+                problems.add(f"{key}.{field}", f"unknown key (allowed: {', '.join(fields)})")
+        if group == "mos":
+            check_mos(problems, key, table)
+        elif group == "res":
+            check_res(problems, key, table)
+        elif group == "cap":
+            check_cap(problems, key, table)
+        else:
+            check_tap(problems, key, table)
+
+
+def check_design(problems, group_key, content):
+    if not isinstance(content, dict):
+        problems.add(group_key, "must be a table")
+        return
+    for field, value in content.items():
+        check_positive(problems, f"{group_key}.{field}", value, "design value")
+
+
+def check_cell(problems, cell, content):
+    if not isinstance(content, dict):
+        problems.add(cell.table, "must be a table")
+        return
+    for group, value in content.items():
+        key = f"{cell.table}.{group}"
+        if group not in cell.groups:
+            kind = "table" if isinstance(value, dict) else "key"
+            problems.add(key, f"unknown {kind} (allowed: {', '.join(cell.groups)})")
+        elif group == "design":
+            check_design(problems, key, value)
+        else:
+            check_devices(problems, key, group, value)
+
+
 def check_sizes(sizes, problems):
+    k1 = CELLS["k1"]
     for group, content in sizes.items():
+        if group in CELL_TABLES:
+            check_cell(problems, CELL_TABLES[group], content)
+            continue
+
         if group == "bias":
             if not isinstance(content, dict):
                 problems.add(group, "must be a table")
@@ -138,29 +221,11 @@ def check_sizes(sizes, problems):
                     check_positive(problems, f"bias.{field}", value, "current")
             continue
 
-        if group not in DEVICE_FIELDS:
+        if group not in k1.groups:
             kind = "table" if isinstance(content, dict) else "key"
-            problems.add(group, f"unknown {kind} (allowed: bias, {', '.join(DEVICE_FIELDS)})")
+            problems.add(group, f"unknown {kind} (allowed: {', '.join(k1.groups + tuple(CELL_TABLES))})")
             continue
-        if not isinstance(content, dict):
-            problems.add(group, "must be a table of devices")
-            continue
-
-        fields = DEVICE_FIELDS[group]
-        for name, table in content.items():
-            key = f"{group}.{name}"
-            if not isinstance(table, dict):
-                problems.add(key, "must be a device table")
-                continue
-            for field in table:
-                if field not in fields:
-                    problems.add(f"{key}.{field}", f"unknown key (allowed: {', '.join(fields)})")
-            if group == "mos":
-                check_mos(problems, key, table)
-            elif group == "res":
-                check_res(problems, key, table)
-            else:
-                check_tap(problems, key, table)
+        check_devices(problems, group, group, content)
 
 
 # rendering
@@ -234,7 +299,8 @@ def leaf_keys(table, prefix=""):
             yield key
 
 
-def render(template_text, sizes, header, problems):
+def render(template_text, sizes, header, problems, cell=None):
+    cell = cell or CELLS["k1"]
     environment = jinja2.Environment(
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
@@ -245,17 +311,26 @@ def render(template_text, sizes, header, problems):
     except jinja2.TemplateSyntaxError as error:
         raise SizesError(f"template line {error.lineno}: {error.message}") from None
 
+    # a cell of its own table is reported with the table's name in front of every key
+    prefix = f"{cell.table}." if cell.table else ""
+    table = sizes.get(cell.table, ABSENT) if cell.table else sizes
+    if table is ABSENT:
+        problems.add(cell.table, "missing table")
+        return ""
+    if not isinstance(table, dict):
+        return ""
+
     reads = Reads()
     context = {"generated": header}
-    for group in ("bias", *DEVICE_FIELDS):
-        context[group] = Recorder(sizes.get(group, ABSENT), group, reads, report=True)
+    for group in cell.groups:
+        context[group] = Recorder(table.get(group, ABSENT), f"{prefix}{group}", reads, report=True)
     try:
         text = template.render(context)
     except jinja2.UndefinedError as error:
         raise SizesError(f"template: {error.message}") from None
 
     for key in reads.missing:
-        parts = key.split(".")
+        parts = key[len(prefix):].split(".")
         if len(parts) == 1:
             problems.add(key, "missing table")
         elif len(parts) == 2 and parts[0] in DEVICE_FIELDS:
@@ -263,16 +338,22 @@ def render(template_text, sizes, header, problems):
         else:
             problems.add(key, "missing size")
 
-    for key in leaf_keys(sizes):
-        parts = key.split(".")
+    for relative in leaf_keys(table):
+        parts = relative.split(".")
         group = parts[0]
+        key = f"{prefix}{relative}"
+        if group in CELL_TABLES and not cell.table:
+            continue
         if group == "bias" and len(parts) == 2 and parts[1] in BIAS_FIELDS:
             if key not in reads.read:
                 problems.add(key, "unknown key, the template does not read it")
-        elif group in DEVICE_FIELDS and len(parts) == 3:
-            table = ".".join(parts[:2])
-            if table not in reads.read:
-                problems.add(table, "unknown table, the template has no such device")
+        elif group == "design" and len(parts) == 2 and group in cell.groups:
+            if key not in reads.read:
+                problems.add(key, "unknown key, the template does not read it")
+        elif group in DEVICE_FIELDS and group in cell.groups and len(parts) == 3:
+            device = f"{prefix}{group}.{parts[1]}"
+            if device not in reads.read:
+                problems.add(device, "unknown table, the template has no such device")
             elif parts[2] in DEVICE_FIELDS[group] and key not in reads.read:
                 problems.add(key, "unknown key, the template does not read it")
 
@@ -302,7 +383,10 @@ def write(path, text):
     os.replace(partial, path)
 
 
-def build(sizes_path, template_path, out_path):
+def build(sizes_path, template_path, out_path, cell_name="k1"):
+    from . import frontend
+
+    cell = CELLS[cell_name]
     sizes = load_sizes(sizes_path)
     try:
         template_text = Path(template_path).read_text(encoding="utf-8")
@@ -311,40 +395,69 @@ def build(sizes_path, template_path, out_path):
 
     problems = Problems()
     check_sizes(sizes, problems)
+    command = f"python -m sizer netlist --sizes {shown(sizes_path)}"
+    if cell.table:
+        command += f" --cell {cell.name}"
     header = {
-        "command": (
-            f"python -m sizer netlist --sizes {shown(sizes_path)} "
-            f"--template {shown(template_path)} --out {shown(out_path)}"
-        ),
+        "command": f"{command} --template {shown(template_path)} --out {shown(out_path)}",
         "sizes": shown(sizes_path),
         "template": shown(template_path),
+        "derived": [],
     }
-    text = render(template_text, sizes, header, problems)
+
+    # sizes that follow from an equation are worked out here and never read from the file
+    if cell.table and not problems:
+        sizes, header["derived"] = frontend.derive(cell, sizes, problems)
+    if problems:
+        return "", problems
+    text = render(template_text, sizes, header, problems, cell)
     return text, problems
 
 
 def run(args):
-    try:
-        text, problems = build(args.sizes, args.template, args.out)
-    except SizesError as error:
-        print(f"sizer: {error}", file=sys.stderr)
-        print(f"sizer: {args.out} not written", file=sys.stderr)
-        return 1
+    if args.cell:
+        names = [args.cell]
+    elif args.template or args.out:
+        names = ["k1"]
+    else:
+        names = list(CELLS)
 
-    if problems:
-        for line in problems.lines:
-            print(f"sizer: {args.sizes}: {line}", file=sys.stderr)
-        print(f"sizer: {args.out} not written, {len(problems.lines)} problem(s)", file=sys.stderr)
-        return 1
+    written = {}
+    status = 0
+    for name in names:
+        cell = CELLS[name]
+        template = args.template or cell.template
+        out = args.out or cell.out
+        try:
+            text, problems = build(args.sizes, template, out, name)
+        except SizesError as error:
+            print(f"sizer: {error}", file=sys.stderr)
+            print(f"sizer: {out} not written", file=sys.stderr)
+            status = 1
+            continue
 
-    write(args.out, text)
-    print(f"sizer: wrote {args.out}")
+        if problems:
+            for line in problems.lines:
+                print(f"sizer: {args.sizes}: {line}", file=sys.stderr)
+            print(f"sizer: {out} not written, {len(problems.lines)} problem(s)", file=sys.stderr)
+            status = 1
+            continue
+        written[out] = text
+
+    # every netlist or none, so that a refused size never leaves the cells out of step
+    if status:
+        return status
+    for out, text in written.items():
+        write(out, text)
+        print(f"sizer: wrote {out}")
     return 0
 
 
 def add_parser(commands):
-    parser = commands.add_parser("netlist", help="render the K1 netlist from the sizes")
+    parser = commands.add_parser("netlist", help="render the cell netlists from the sizes")
     parser.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
-    parser.add_argument("--template", default=DEFAULT_TEMPLATE, help=f"Jinja2 template (default {DEFAULT_TEMPLATE})")
-    parser.add_argument("--out", default=DEFAULT_OUT, help=f"netlist to write (default {DEFAULT_OUT})")
+    parser.add_argument("--cell", choices=list(CELLS), help="render this cell alone (default: every cell, or k1 with "
+                        "--template or --out)")
+    parser.add_argument("--template", help="Jinja2 template (default sizer/templates/CELL.spice.j2)")
+    parser.add_argument("--out", help="netlist to write (default netlist/CELL.spice)")
     parser.set_defaults(run=run)

@@ -78,12 +78,12 @@ def dump_toml(table, prefix=""):
     return "\n".join(lines)
 
 
-@pytest.fixture
-def write_sizes(tmp_path):
-    """Writes the frozen sizes with some keys changed (DELETE removes one) and returns its path."""
+def sizes_writer(tmp_path, base):
+    """Returns a function that writes the sizes of base with some keys changed (DELETE removes
+    one) and returns the path of the copy."""
 
     def write(changes=None):
-        with open(ROOT / "tests" / "cases" / "sizes" / "base.toml", "rb") as handle:
+        with open(base, "rb") as handle:
             sizes = tomllib.load(handle)
         for key, value in (changes or {}).items():
             set_key(sizes, key, value)
@@ -92,3 +92,9 @@ def write_sizes(tmp_path):
         return path
 
     return write
+
+
+@pytest.fixture
+def write_sizes(tmp_path):
+    """Writes the frozen K1 sizes with some keys changed and returns its path."""
+    return sizes_writer(tmp_path, ROOT / "tests" / "cases" / "sizes" / "base.toml")

@@ -113,7 +113,9 @@ def test_subcommand_takes_the_options(tmp_path):
 def test_limits_file_gives_every_corner():
     corners = gmid.read_corners(LIMITS)
     assert [corner["name"] for corner in corners] == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot", "sf", "fs"]
-    assert corners[0] == {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27.0}
+    assert corners[0] == {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27.0, "res": "typ", "cap": "typ"}
+    assert (corners[1]["res"], corners[1]["cap"]) == ("wcs", "wcs")
+    assert (corners[2]["res"], corners[2]["cap"]) == ("bcs", "bcs")
 
 
 # sweep output

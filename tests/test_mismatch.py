@@ -7,14 +7,15 @@ import pytest
 from sizer import mismatch
 
 KIT_MODELS = Path("/opt/pdk") / mismatch.MODELS
+FILES = (mismatch.MOS_LIBRARY, mismatch.RES_LIBRARY, mismatch.RES_CORNERS, mismatch.CAP_LIBRARY, mismatch.CAP_CORNERS)
 
 
 @pytest.fixture
 def kit_copy(tmp_path, monkeypatch):
-    """A PDK_ROOT holding copies of the three model files, which a test may change."""
+    """A PDK_ROOT holding copies of the five model files, which a test may change."""
     models = tmp_path / mismatch.MODELS
     models.mkdir(parents=True)
-    for name in (mismatch.MOS_LIBRARY, mismatch.RES_LIBRARY, mismatch.RES_CORNERS):
+    for name in FILES:
         shutil.copy(KIT_MODELS / name, models / name)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return models
@@ -75,7 +76,7 @@ def test_missing_pdk_root_fails(monkeypatch):
         mismatch.load()
 
 
-@pytest.mark.parametrize("name", [mismatch.MOS_LIBRARY, mismatch.RES_LIBRARY, mismatch.RES_CORNERS])
+@pytest.mark.parametrize("name", FILES)
 def test_missing_file_fails(kit_copy, name):
     (kit_copy / name).unlink()
     with pytest.raises(mismatch.MismatchError, match=f"{name}: no such file"):
@@ -93,6 +94,10 @@ def test_missing_file_fails(kit_copy, name):
     (mismatch.RES_LIBRARY, "kappa=1.85", "kappa=", "no value for kappa"),
     (mismatch.RES_LIBRARY, ".subckt rppd 1 2 bn", ".subckt rppx 1 2 bn", "no subcircuit rppd"),
     (mismatch.RES_CORNERS, ".LIB res_wcs\n", ".LIB res_worst\n", "no section res_wcs"),
+    (mismatch.CAP_CORNERS, ".param cap_carea = 1.1*1.5E-15", ".param cap_carea = 1.1*", "no value for cap_carea"),
+    (mismatch.CAP_CORNERS, ".LIB cap_bcs\n", ".LIB cap_best\n", "no section cap_bcs"),
+    (mismatch.CAP_LIBRARY, "CJSW=40E-18", "CJSW=", "no value for CJSW"),
+    (mismatch.CAP_LIBRARY, ".subckt cap_cmim PLUS MINUS", ".subckt cap_xmim PLUS MINUS", "no subcircuit cap_cmim"),
 ])
 def test_missing_or_garbled_coefficient_fails(kit_copy, name, old, new, message):
     edit(kit_copy / name, old, new)
@@ -104,3 +109,30 @@ def test_unknown_resistor_corner_fails():
     rppd = mismatch.load("/opt/pdk").rppd
     with pytest.raises(mismatch.MismatchError, match="no rsh_rppd for res_nokit"):
         rppd.resistance(0.5, 58, 1, "nokit")
+
+
+# 1.5 fF/um2 and 40 aF/um at cap_typ, 0.9 and 1.1 times the area term at bcs and wcs
+def test_cmim_values_by_hand():
+    cmim = mismatch.load("/opt/pdk").cmim
+    assert cmim.carea == {"typ": pytest.approx(1.5e-15), "wcs": pytest.approx(1.65e-15), "bcs": pytest.approx(1.35e-15)}
+    assert cmim.cjsw == pytest.approx(40e-18)
+    assert cmim.capacitance(20, 30) == pytest.approx(1.5e-15 * 600 + 40e-18 * 100)
+    assert cmim.capacitance(20, 30, "wcs") == pytest.approx(1.65e-15 * 600 + 40e-18 * 100)
+
+
+# 1.5 s^2 + 0.16 s = 1000 (fF, um) gives s = 25.7666 um
+@pytest.mark.parametrize("capacitance, corner", [(1e-12, "typ"), (2e-12, "typ"), (1e-12, "bcs")])
+def test_cmim_square_side_gives_the_capacitance(capacitance, corner):
+    cmim = mismatch.load("/opt/pdk").cmim
+    side = cmim.square_side(capacitance, corner)
+    assert cmim.capacitance(side, side, corner) == pytest.approx(capacitance, rel=1e-12)
+    if (capacitance, corner) == (1e-12, "typ"):
+        assert side == pytest.approx((-0.16 + math.sqrt(0.16**2 + 4 * 1.5 * 1000)) / 3, rel=1e-9)
+
+
+def test_unknown_capacitor_corner_fails():
+    cmim = mismatch.load("/opt/pdk").cmim
+    with pytest.raises(mismatch.MismatchError, match="no cap_carea for cap_nokit"):
+        cmim.capacitance(10, 10, "nokit")
+    with pytest.raises(mismatch.MismatchError, match="no cap_carea for cap_nokit"):
+        cmim.square_side(1e-12, "nokit")
