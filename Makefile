@@ -7,7 +7,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all venv tools netlist layout guard-ring lvs-kit op-check signoff test clean \
-	gmid predict optimise compare compare-offset compare-optimised mc-full
+	gmid predict optimise compare compare-offset compare-optimised mc-full followers-study
 
 all: signoff
 
@@ -83,6 +83,14 @@ mc-full: predict netlist
 	$(PYTHON) -m sizer compare --label design --signoff "" --samples $(MC_FULL_SAMPLES) \
 		--offset build/mc_full/offset_tt/spec/values.csv --offset build/mc_full/offset_ss_hot/spec/values.csv \
 		--offset build/mc_full/offset_ff_cold/spec/values.csv
+
+# outside CI: the pulse bench with the filter nodes buffered ideally and ideal selectors around the
+# K1 schematic, the least width difference that followers after the selectors could give
+followers-study: venv netlist
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/followers_study.toml pulse --schematic --corner $$corner \
+			--out build/study/followers_$$corner -j 1 || exit 1; \
+	done
 
 # pytest exits 5 when it collected no test
 test: venv tools

@@ -3,12 +3,12 @@ K1 offset and threshold, dc trip points in both polarities and both threshold st
 .lib cornerRES.lib res_typ
 .include ../netlist/k1.spice
 
-.param vdd=3.3 voff=1.6
+.param vdd=3.3 voff=1.6 ibias=10u
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
-Ibias vdd ibias 10u
+Ibias vdd ibias {ibias}
 Xdut inp inn flip out ibias pd vdd vss k1
 
 * each dc sweep of s visits up to four windows in turn, so that every point but the first starts

@@ -209,8 +209,12 @@ Findings of the review after K1
      - high
      - A polarity row in the error budget. Where the width difference through one path exceeds
        0.2 ns, each path gets matched source followers after its selector.
-     - Step 3: pulse bench at 10 to 100 ns edges, tt and the extreme corners. Step 4:
-       risetime_error. Not built yet.
+     - The pulse bench in sign-off at tt, ss_cold, ss_hot, ff_cold and ff_hot, rows
+       pulse_width_difference_10 to _100 (doc/frontend.rst). The largest difference is 0.03 to
+       0.54 ns, not 1.6 ns, because K1's own response widens the positive pulse and partly offsets
+       the input charge. It exceeds 0.2 ns at 10 ns edges at four corners and at every edge at
+       ff_hot, a listed miss. make followers-study shows that ideally buffered filter nodes raise
+       it to 0.41 to 0.52 ns at 10 ns edges, so no followers were added. Step 4: risetime_error.
    * - R17
      - Two K1 as drawn take far more than the 2,000 um2 first budgeted, and the detector would
        exceed the 30,000 um2 limit.
@@ -218,7 +222,9 @@ Findings of the review after K1
      - Area budget with the drawn K1. Each K1 must reach 4,000 um2 before the detector is laid
        out.
      - make layout prints the K1 size at every landing (93.26 um x 100.83 um, 9,403 um2, after
-       the second-stage change of doc/k1.rst). Step 5: area row. K1 is not compacted yet.
+       the second-stage change of doc/k1.rst). Step 5: area row. K1 is not compacted yet. With
+       the front end sized (doc/frontend.rst, section Area), two drawn K1 and the budget of the rest
+       sum to 37,806 um2 against 30,000 um2.
    * - R18
      - At 5 CPU-seconds an offset run, the offset rows and their fault run alone take 20
        CPU-minutes of the CI budget.
@@ -241,4 +247,6 @@ Findings of the review after K1
        of 45 to 55 mV, while every bench feeds an ideal 10 uA.
      - low
      - iref is specified as 10 uA +- 5%, and K1's threshold is run at both ends.
-     - Step 3: k1_common_mode bench at iref of 9.5 and 10.5 uA. Not built yet.
+     - The k1_common_mode bench in sign-off (the offset deck at iref of 9.5 and 10.5 uA and voff
+       of 1.38 and 1.79 V, five corners): the threshold stays within 46.1 to 53.8 mV
+       (doc/frontend.rst).

@@ -109,6 +109,19 @@ error per unit of R C as the equation within 2% at 10, 50 and 100 ns edges. With
 mismatch coefficients, a 16 kOhm rppd pair matches to 0.32% (w 1 um) and 0.097% (w 3 um), so 1% of
 R C becomes 0.21 ns and 0.06 ns of rise-time error at 50 ns edges. The review gives 0.09% for w 3 um.
 
+Derived sizes
+-------------
+
+Sizes that follow from an equation are derived when the netlists are written, never kept in
+design/sizes.toml, and each is printed with its equation in the header of its netlist. The
+differentiator resistor is R = tau / C (16 ns over 1 pF), its rppd length the one that gives R at
+res_typ for the given width and bends, and each cap_cmim the square side that gives its capacitance
+at cap_typ, from the kit's area and perimeter coefficients (1.5 fF/um2 and 40 aF/um, read from
+cornerCAP.lib and capacitors_mod.lib). The cascode bias device of the bias mirror takes its length
+from W4/L4 = W8/(4 L8). Lengths and sides are rounded to the 5 nm grid. tests/test_frontend_sizes.py
+reads the derived rppd and cap_cmim back through ngspice with the kit's models, within 0.1% of 16 kOhm
+and 1 pF (15.99 kOhm with 1 V across the rppd).
+
 gm/ID tables
 ------------
 

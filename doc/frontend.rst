@@ -1,0 +1,347 @@
+Front end
+=========
+
+The front end turns each bus edge into a pulse at the inputs of a K1 path. A high-swing cascode
+mirror copies the 10 uA reference into every block, a source follower holds the common node voff,
+one differentiator per line turns the edge into a pulse on its filter node (chf, clf), and one input
+selector per path routes the measured line and voff to the K1 inputs by the transition type (dir) and
+the path exchange (swap). The four cells are written by ``python -m sizer netlist`` from the
+templates in sizer/templates and the tables of design/sizes.toml. The schematics are built and
+measured. Their layouts come with the detector layout and stay in signoff/pending.
+
+Unless a run is named, the figures below are from ``signoff run signoff/detector.toml`` of this
+issue's final commit (build/signoff/detector/spec/values.csv), with the extracted K1 and the
+schematics of the front-end cells, at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+Bias mirror
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - iref
+     - in
+     - 10 uA sunk into the cell, switched off outside with pd
+   * - ib_a, ib_b
+     - out
+     - 10 uA sourced into the ibias pin of each K1
+   * - ich_a, ich_b
+     - out
+     - 6 uA sourced into each charge path
+   * - ik2
+     - out
+     - 10 uA sourced into K2's bias
+   * - ivr
+     - out
+     - 10 uA sourced into the voff resistor of the reference
+   * - isf
+     - out
+     - 10 uA sourced into voff, the bias of the voff follower
+   * - pd
+     - in
+     - power-down, asserted high
+   * - vdd, vss
+     - supply
+     -
+
+The nmos reference is a cascode whose gate bias is the drop of iref across rn (0.5 um by 68 um
+rppd, 0.35 V at tt), as in K1's own bias. Two nmos cascode copies sink 10 uA each from the pmos
+reference (mpr with its cascode mprc) and from the pmos cascode bias device mpcb. mpcb follows the
+high-swing condition of Adaptive matching of the slew rates in the CAN bus, section 6.1, equation
+6.8, W4/L4 = W8/(4 L8), with mpr as the mirror device. sizer derives its length from mpr's size
+(2 um over 1.6 um against 5 x 2 um over 2 um). Every pmos output is a stack of units of 2 um by 2 um
+under a cascode of the same units, m = 5 for 10 uA and m = 3 for 6 uA. The nmos side carries its own
+cascode bias, so the pmos side never waits for a current that it sources itself and the mirror has
+no zero-current state. pd pulls vbn and the iref node to vss and vbp and vcp to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bias bench)
+     - Hand calculation
+     - tt
+     - Over the five corners
+   * - ib_ua, ik2_ua, ivr_ua, isf_ua at VDD 3.0 and 3.6 V
+     - 10 uA, ratio 5:5
+     - 10.03 to 10.04 uA
+     - 10.01 to 10.09 uA
+   * - ich_ua at VDD 3.0 and 3.6 V
+     - 6 uA, ratio 3:5
+     - 6.016 to 6.024 uA
+     - 6.009 to 6.052 uA
+   * - own_ua, iref included
+     - 10 + 2 x 10 = 30 uA
+     - 30.05 uA
+     - 30.02 to 30.15 uA
+   * - headroom_v, rise of ib_a above 1.5 V before 1% of current is lost, VDD 3.0 V
+     - VDD - Vdsat8 - Vdsat7 - 1.5 V (equation 6.2), about 1.0 V
+     - 1.06 V
+     - 0.97 (ss_hot) to 1.12 V
+   * - pd_pa, VDD 3.6 V
+     - leakage only
+     - 1.15 pA
+     - 0.03 pA (ss_cold) to 968 pA (ff_hot)
+
+The loads are held at the highest voltage that each presents: 1.5 V for K1's ibias pin (1.23 to
+1.42 V over the corners), 1.6 V for a charge capacitor at the end of a 100 ns pair with its switch,
+1.5 V for K2, 0.9 V for the voff resistor and 1.9 V for voff. Between 3.0 and 3.6 V each output moves
+by 0.13% at tt.
+
+voff reference
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ivr
+     - current in from the bias mirror, across rr to vss
+   * - voff
+     - common node of the differentiators and the K1 reference inputs, fed with isf
+   * - vss
+     - ground
+
+A copy of iref across rr (1 um by 268 um rppd, 69.3 kOhm) sets the gate of a pmos source follower
+(msf, 20 um over 2 um) whose source is voff and whose well is tied to voff, so it has no body
+effect. voff is I R + Vsg, independent of VDD, because both are set by cascoded copies of iref. A
+2 pF cap_cmim (36.46 um square, derived by sizer) holds voff against the displacement currents. The
+follower sinks a rising voff strongly and sources no more than its 10 uA. An nmos follower would need
+its gate 1.0 to 1.2 V above voff, which leaves no headroom at 3.0 V, and so was not used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (reference bench)
+     - Hand calculation
+     - tt
+     - Over the five corners
+   * - voff_v at VDD 3.0 and 3.6 V
+     - 10 uA x 69.3 kOhm + Vsg (0.906 V at 10 uA, tt) = 1.599 V
+     - 1.598 and 1.599 V
+     - 1.411 (ff_hot) to 1.756 V (ss_cold)
+   * - voff_excursion_mv, 10 ns canh against 11 ns canl
+     - at most 45 mV: 9.1 uA for 10 ns on 2 pF with no follower and no filter
+     - 9.1 mV
+     - 7.9 to 10.3 mV
+   * - voff_settle_ns, back within 1 mV from the start of the edges
+     -
+     - 56 ns
+     - 25 to 63 ns
+
+voff moves with Vsg over the corners, by -0.19 V at ff_hot and +0.16 V at ss_cold. The
+k1_common_mode bench runs K1 at 1.38 and 1.79 V, outside this range.
+
+Differentiators
+---------------
+
+``differentiator canh canl chf clf voff vdd vss`` holds both filters. Each line drives the bottom
+plate of a 1 pF cap_cmim, so the plate's substrate capacitance loads the bus and never the filter
+node. The top plate is the filter node, returned to voff through a 16 kOhm rppd at w 3 um. sizer
+derives both from tau = 16 ns and C = 1 pF: R = tau / C = 16 kOhm (corner frequency 9.95 MHz), the
+rppd length for 16 kOhm at res_typ (184.985 um with no bend) and the cap_cmim side for 1 pF at
+cap_typ (25.765 um). The netlist header records each with the command that wrote it. A gate-grounded
+nmos and a gate-to-vdd pmos (1 um and 2 um by 0.45 um) clamp each filter node to the rails. They stay
+off for pulses within the rails, which a 10 ns edge of 1 V (0.74 V) is.
+
+Input selector
+--------------
+
+``input_selector la lb voff dir swap inp inn vdd vss`` is placed once per path. Path A takes chf as
+la and clf as lb with dir, path B takes clf as la and chf as lb with the complement of dir, so that
+dir high always means a positive pulse on la. swap high selects lb. The measured line passes one
+transmission gate to an inner node and a second one to inp (positive pulse) or inn (negative pulse),
+and voff goes to the other input. The polarity is dir xor swap, made by a transmission-gate xor and
+two inverters. Signal gates are 2 um nmos and 4 um pmos at 0.45 um, logic devices 0.6 um and 1.2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slot of the pulse bench
+     - Transition
+     - Path A
+     - Path B
+   * - 0
+     - recessive to dominant, swap low
+     - canh, positive, on inp
+     - canl, negative, on inn
+   * - 1
+     - dominant to recessive, swap low
+     - canh, negative, on inn
+     - canl, positive, on inp
+   * - 2
+     - recessive to dominant, swap high
+     - canl, negative, on inn
+     - canh, positive, on inp
+   * - 3
+     - dominant to recessive, swap high
+     - canl, positive, on inp
+     - canh, negative, on inn
+
+Pulses
+------
+
+The pulse bench drives both lines with ramps of 1 V in 10, 25, 50 and 100 ns through the four slots
+above, with both K1 and the whole front end. The transient uses reltol 1e-4 and steps of at most
+1 ns. At tt its width differences agree within 0.01 ns with a run of 0.1 ns steps (3.8 CPU-minutes
+against 34 s, schematic K1), and at ss_cold within 0.02 ns with a run of 0.2 ns steps. benches/pulse_heights.py
+compares the heights with the exact ramp response of the sizing library (equations.ramp_peak) at
+the corner's rppd and cap_cmim values, read from the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Exact height, tt
+     - Height error, tt
+     - Height error, five corners
+     - Width at K1, tt
+     - Width equation, unloaded and loaded
+   * - 10 ns
+     - 743.6 mV
+     - -12.9 to -12.5%
+     - -14.0 to -12.1%
+     - 74.8 to 75.1 ns
+     - 52.7 and 62.4 ns
+   * - 25 ns
+     - 505.8 mV
+     - -8.5 to -8.4%
+     - -9.3 to -7.5%
+     - 81.2 to 81.3 ns
+     - 60.7 and 70.3 ns
+   * - 50 ns
+     - 305.9 mV
+     - -4.0 to -3.6%
+     - -5.1 to -2.4%
+     - 94.2 ns
+     - 76.3 and 85.2 ns
+   * - 100 ns
+     - 159.7 mV
+     - -0.7 to -0.4%
+     - -1.2 to -0.1%
+     - 125.0 ns
+     - 112.6 and 120.1 ns
+
+The heights fall short of the equation by more than 5% at 10 and 25 ns edges at every corner, and
+by 5.07% at 50 ns at ss_hot. These are listed misses of the pulse_height_error row. The filter node carries about 0.20 pF besides the
+1 pF cap_cmim (pulse.node_pf, 0.198 to 0.216 pF), most of it the gate of K1's 80 um2 input device
+(176 fF in an ac run of the node at tt, 48 fF from the two selectors and 31 fF from the clamps and the
+rppd). The plateau R C dV/dt does not depend on it, but the time constant becomes R (C + 0.204 pF) =
+19.3 ns, and the exact response with that time constant gives 647.8 mV at 10 ns, where the bench
+measures 647.8 mV. With the filter nodes buffered ideally (followers study below) the heights come
+within 0.4% of the equation. The widths at K1's output are longer than the loaded equation by 4.9 to
+12.4 ns, K1's fall delay on the slow tail less its rise delay on the steep front. The width grows by
+0.52 to 0.57 ns per ns of edge (pulse.slope_ns_per_ns) against 0.672 from the unloaded equation and
+0.647 from the loaded one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest CANH - CANL width difference through one path
+     - 10 ns
+     - 25 ns
+     - 50 ns
+     - 100 ns
+   * - tt
+     - 0.27 ns
+     - 0.07 ns
+     - 0.03 ns
+     - 0.08 ns
+   * - ss_cold
+     - 0.06 ns
+     - 0.12 ns
+     - 0.17 ns
+     - 0.06 ns
+   * - ss_hot
+     - 0.33 ns
+     - 0.18 ns
+     - 0.15 ns
+     - 0.16 ns
+   * - ff_cold
+     - 0.33 ns
+     - 0.14 ns
+     - 0.09 ns
+     - 0.10 ns
+   * - ff_hot
+     - 0.54 ns
+     - 0.38 ns
+     - 0.34 ns
+     - 0.36 ns
+
+The difference changes sign with the transition type, as a polarity effect must. The positive pulse
+is the wider one at every corner for 10 ns edges and at tt, ss_hot, ff_cold and ff_hot for all edges,
+and the narrower one at ss_cold for 25 to 100 ns edges. It exceeds the 0.2 ns of the error budget at 10 ns
+edges at tt, ss_hot, ff_cold and ff_hot and at every edge at ff_hot, so the pulse_width_difference
+rows are listed misses. Two effects of opposite sign meet here. The input charge of finding R16
+widens the negative pulse, and K1's own response widens the positive one, because a positive pulse
+on inp lifts the tail node of the input pair while a negative pulse on inn leaves it where it was.
+The R16 estimate of 1.6 ns at 50 ns edges is not seen: the net difference is 0.03 to 0.34 ns.
+
+Followers were not added. ``make followers-study`` runs the pulse bench with the filter nodes
+buffered by ideal unity amplifiers and ideal selector switches around the K1 schematic
+(signoff/followers_study.toml, benches/study), which is the least that matched followers after the
+selectors could leave. The difference then rises to 0.41, 0.37, 0.33 and 0.23 ns at tt, 0.49, 0.44,
+0.39 and 0.23 ns at ss_cold and 0.52, 0.48, 0.45 and 0.38 ns at ff_hot for 10, 25, 50 and 100 ns
+edges (run of this issue), because the loading effect no longer offsets K1's own. Followers also
+shift the K1 inputs by a gate-source voltage of about 1 V. With nmos followers the inputs sit near
+0.55 V, where the offset deck finds no trip point at ss_cold (signoff sim of the offset bench at voff
+0.55 V). With pmos followers they sit near 2.55 V, where K1 still trips (52.1 mV at ss_cold, at voff
+2.55 V), but a 10 ns pulse would reach above vdd and clip in the follower's current source. The
+polarity error belongs to K1's response, and the back end (step 4) must take it into its
+risetime_error budget or remove it in K1. At the width slope of 0.56 ns per ns, 0.54 ns of width
+difference is about 1 ns of rise time, more than one trim step.
+
+pulse.delay_N_ns is the time from the end of the edge to the falling K1 output, the largest over
+both paths. It is 41.6 to 97.2 ns over the corners, the largest for 10 ns edges at ss_hot. A 100 ns
+edge that starts 60 ns after TX ends its pulse 160 + 67.5 = 227.5 ns after TX at worst (ss_hot), inside
+the 250 ns slot of the sequence.
+
+Line capacitance
+----------------
+
+The cin bench drives each line with 1 V at 1 MHz in each of the four selector states and prints the
+capacitance from the imaginary part of the line current. It is 0.943 pF at tt for both lines and
+every state, 0.850 to 1.031 pF over the five corners, against the 2 pF limit of line_capacitance.
+The schematic has no bottom-plate capacitance: the kit adds the cap_cmim plates' parasitics only
+in extraction. The switch and K1 gate capacitance reach the line only through the filter node,
+which R holds near voff at 1 MHz, so by hand the line sees C / (1 + (w C R')^2), where R' is R plus
+the impedance of voff (cin.voff_kohm, 13.2 kOhm at tt): 1 pF / (1 + (2 pi 1 MHz x 1 pF x 29.2
+kOhm)^2) = 0.967 pF, 2.5% above the bench, because the impedance of voff is taken as resistive. The
+line_capacitance row stays pending until the detector is laid out.
+
+Bus step
+--------
+
+A ground shift of the far node moves a line by 5 V. The bus_step bench moves CANH 5 V up and back and
+5 V down and back in 10 ns each. The highest K1 gate lies 0.56 to 0.75 V above vdd and the lowest
+0.67 to 0.83 V below vss (0.70 and 0.78 V at tt), one junction drop of the clamps, largest at
+ss_cold. voff is pulled down to 0.69 V at tt on the falling step, since the follower sources only
+10 uA.
+
+K1 common mode
+--------------
+
+The k1_common_mode bench is the offset deck (benches/offset.sp) run at voff of 1.38 and 1.79 V,
+outside the 1.411 to 1.756 V that the reference gives over the corners, and at iref of 9.5 and
+10.5 uA, the port's tolerance (finding R20). The threshold stays within 46.1 to 53.8 mV over the
+five corners and the four combinations, inside the 45 to 55 mV band, and the nominal offset is 0.00 to
+0.17 mV.
+
+Area
+----
+
+The drawn K1 is 93.26 um by 100.83 um (9,403 um2, make layout). The front end is drawn with the
+plan's budget: the two cap_cmim of the differentiators are 1,328 um2 of plate (budget 1,400), the
+two rppd 1,110 um2 of body (budget 1,100) and the voff cap_cmim 1,329 um2 (budget 1,400). With two
+drawn K1 (18,806 um2) and the budget of the rest (19,000 um2), the detector sums to 37,806 um2 against
+the 30,000 um2 limit (finding R17). K1 must still come down to 4,000 um2.
+
+CPU time
+--------
+
+The front-end benches add 25 runs to the sign-off: the pulse bench takes about 67 CPU-seconds with the
+extracted K1 at tt, the bus_step bench 25, the cin bench 13, the k1_common_mode bench four offset runs
+per corner, and the bias and reference benches a few seconds each. The CI total is printed by .ci/run.

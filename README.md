@@ -32,7 +32,7 @@ The kit is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT defaults to /opt/pdk. Th
 
 ## Sizes
 
-design/sizes.toml holds the sizes. A device table is named after the template's device (mos.m1 for XM1), and no other key is accepted.
+design/sizes.toml holds the sizes of every cell. K1's tables stand at the top of the file. The bias mirror, the voff reference, the differentiators and the input selector each have a table of their own (bias_mirror, reference, differentiator, input_selector) holding mos, res and cap tables in the same form, and a design table where sizer derives sizes from an equation. A device table is named after the template's device (mos.m1 for XM1), and no other key is accepted.
 
 | table | key | unit | rule |
 |---|---|---|---|
@@ -46,6 +46,19 @@ design/sizes.toml holds the sizes. A device table is named after the template's 
 | [res.NAME] | b | | bends, integer of 0 or more |
 | [tap.NAME] | w | um | at least 0.78 |
 | [tap.NAME] | l | um | at least 0.78 |
+| [CELL.cap.NAME] | w, l | um | at least 1.14 |
+| [CELL.design] | any key the template reads | | greater than 0 |
+
+Sizes that follow from an equation are never written in the file, and a file that gives one is refused. sizer derives them when it writes the netlist and prints each, with its equation, in the netlist's header:
+
+| size | from |
+|---|---|
+| differentiator res.rh.l, res.rl.l | R = tau / C (design.tau_ns, design.capacitance_pf) at the given w and b, rppd sheet resistance at res_typ |
+| differentiator cap.ch, cap.cl | square cap_cmim of design.capacitance_pf at cap_typ |
+| reference cap.cv | square cap_cmim of design.decoupling_pf at cap_typ |
+| bias_mirror mos.mpcb.l | W4/L4 = W8/(4 L8), with mos.mpr as the mirror device |
+
+Derived lengths and sides are rounded to the kit's 5 nm grid.
 
 The 0.45 um length holds for both sg13_hv devices. The finger width of 0.30 um is the smallest that the kit's sg13_hv PCells draw, and the rppd width of 0.50 um is DRC rule Rppd.a. The 0.78 um is the smallest ptap1 or ntap1 that the kit's PCells draw.
 
@@ -53,13 +66,13 @@ The tap tables size the substrate and well ties, which are ptap1 and ntap1 PCell
 
 ## Netlists
 
-The K1 netlist is written by `make netlist`, which runs:
+The netlists are written by `make netlist`, which runs:
 
-    .venv/bin/python -m sizer netlist [--sizes design/sizes.toml] [--template sizer/templates/k1.spice.j2] [--out netlist/k1.spice]
+    .venv/bin/python -m sizer netlist [--sizes design/sizes.toml] [--cell CELL] [--template FILE] [--out FILE]
 
-The command renders the Jinja2 template with the sizes. It refuses a missing or garbled sizes file, a missing table or size, a size that breaks a rule above, and a key or table that the template never reads. Each problem is printed on stderr with its full key (for example `mos.m1.l`), the exit status is 1, and no netlist is written.
+Without --cell it writes every cell, netlist/CELL.spice from sizer/templates/CELL.spice.j2, and it writes none when any cell is refused. --template and --out without --cell apply to k1. The command renders each Jinja2 template with its sizes. It refuses a missing or garbled sizes file, a missing table or size, a size that breaks a rule above, and a key or table that the template never reads. Each problem is printed on stderr with its full key (for example `mos.m1.l`), the exit status is 1, and no netlist is written.
 
-netlist/k1.spice is committed. It must not be edited by hand, because CI rebuilds it and fails when the rebuilt file differs from the committed one.
+The netlists in netlist/ are committed. They must not be edited by hand, because CI rebuilds it and fails when the rebuilt file differs from the committed one.
 
 ## Sizing library
 
@@ -80,7 +93,7 @@ The tables, predictions, plots and studies are generated output under build/ and
 |---|---|
 | all | venv, netlist, layout, then `signoff run signoff/detector.toml` |
 | test | pytest on tests/, where collecting no test counts as a failure |
-| netlist | netlist/k1.spice from design/sizes.toml |
+| netlist | netlist/k1.spice, bias_mirror.spice, reference.spice, differentiator.spice and input_selector.spice from design/sizes.toml |
 | layout | build/gds/k1.gds from layout/k1.py |
 | guard-ring | layout/checks/guard_ring.py on build/gds/k1.gds: the p+ ring around the K1 input pair is closed |
 | lvs-kit | the kit's KLayout LVS on the layouts (layout/lvs_kit.sh), with ptap1 and ntap1 compared as devices |
@@ -92,6 +105,7 @@ The tables, predictions, plots and studies are generated output under build/ and
 | compare-optimised | the netlist of design/sizes.optimised.toml and its 60-sample offset run at tt (build/compare/optimised_tt) |
 | compare | predict, compare-offset and compare-optimised, then sizer compare of both size sets; the current and threshold of design/sizes.toml are taken from the last sign-off run, so `make signoff` must run first |
 | mc-full | outside CI: 200-sample offset runs at tt, ss_hot and ff_cold, held against the predictions |
+| followers-study | outside CI: the pulse bench at tt, ss_cold and ff_hot with ideally buffered filter nodes and ideal selectors (signoff/followers_study.toml), the least CANH/CANL width difference that source followers after the selectors could give |
 | clean | removes build/ |
 
 ## Continuous integration
@@ -102,4 +116,4 @@ The sign-off run is started through scripts/group_cpu.py, which echoes signoff's
 
 ## Documents
 
-doc/k1.rst is the reference page of the K1 comparator, with its hand calculations beside the measured figures. doc/sizer.rst is the reference page of the sizing library. doc/design_review.rst lists the findings of the design reviews with the test or run that covers each.
+doc/k1.rst is the reference page of the K1 comparator, with its hand calculations beside the measured figures. doc/frontend.rst is the reference page of the front end: bias mirror, voff reference, differentiators and input selectors, with their testbenches. doc/sizer.rst is the reference page of the sizing library. doc/design_review.rst lists the findings of the design reviews with the test or run that covers each.
