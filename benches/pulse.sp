@@ -64,6 +64,12 @@ let half = v(vdd)[0] / 2
 set half = $&half
 let hch = v(chf) - v(voff)
 let hcl = v(clf) - v(voff)
+let complete = 1
+let reached = time[length(time) - 1]
+if reached lt 6.4u
+  echo pulse: the transient stopped at $&reached s
+  let complete = 0
+end
 
 * widths and fall delays of both paths, and the pulse heights, slot by slot. a pulse must rise
 * and fall inside its own slot
@@ -73,7 +79,6 @@ let delay_a = vector(16)
 let delay_b = vector(16)
 let height_h = vector(16)
 let height_l = vector(16)
-let complete = 1
 let k = 0
 while k < 16
   set index = $&k
@@ -84,15 +89,21 @@ while k < 16
   let edge_end = start + lead + edges[$group]
   set start = $&start
   set stop = $&stop
+  * a measure that finds nothing keeps the value of the slot before, so each one starts below
+  * its slot and a value left there means no edge
+  let rise_a = -1
+  let rise_b = -1
+  let fall_a = -1
+  let fall_b = -1
   meas tran rise_a when v(out_a)=$half rise=1 td=$start
   meas tran rise_b when v(out_b)=$half rise=1 td=$start
   meas tran fall_a when v(out_a)=$half fall=1 td=$&rise_a
   meas tran fall_b when v(out_b)=$half fall=1 td=$&rise_b
-  if fall_a gt stop
+  if rise_a lt $start or fall_a le rise_a or fall_a gt stop
     echo pulse: path a has no pulse inside slot $index
     let complete = 0
   end
-  if fall_b gt stop
+  if rise_b lt $start or fall_b le rise_b or fall_b gt stop
     echo pulse: path b has no pulse inside slot $index
     let complete = 0
   end

@@ -34,7 +34,9 @@ def read_heights(log_path):
         try:
             height = float(value)
         except ValueError:
-            raise HeightError(f"{log_path}: height_{line_name}_{direction}_{edge}_mv is not a number: {value!r}") from None
+            height = math.nan
+        if not math.isfinite(height):
+            raise HeightError(f"{log_path}: height_{line_name}_{direction}_{edge}_mv is not a number: {value!r}")
         key = (line_name, direction, int(edge))
         if key in heights:
             raise HeightError(f"{log_path}: height_{line_name}_{direction}_{edge}_mv printed twice")

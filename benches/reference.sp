@@ -38,9 +38,14 @@ foreach start 100n 600n
   let stop = $start + 500n
   set stop = $&stop
   meas tran excursion max magnitude from=$start to=$stop
-  meas tran last_out when magnitude=1m fall=last from=$start to=$stop
   let voff_excursion_mv = excursion * 1e3
-  let voff_settle_ns = (last_out - $start) * 1e9
+  let voff_settle_ns = 0
+
+  * a voff that never leaves the 1 mV band has settled at once, and has no crossing to find
+  if excursion ge 1m
+    meas tran last_out when magnitude=1m fall=last from=$start to=$stop
+    let voff_settle_ns = (last_out - $start) * 1e9
+  end
   print voff_excursion_mv voff_settle_ns
 end
 

@@ -67,8 +67,9 @@ Findings of the plan review
      - rppd at w 3 um.
      - tests/test_tau_sensitivity.py: the sizer's sensitivity (0.64 ns per 1% at 50 ns edges,
        0.95 ns at 10 ns) against ngspice transients within 2%, and the rppd pair mismatch from the
-       kit (0.32% at w 1 um, 0.097% at w 3 um). Step 3: the differentiator at w 3 um. Step 7: lock
-       point rows under mismatch. Not built yet.
+       kit (0.32% at w 1 um, 0.097% at w 3 um). The differentiator's rppd is drawn at w 3 um,
+       184.985 um long, derived by sizer from tau and C (netlist/differentiator.spice,
+       doc/frontend.rst). Step 7: lock point rows under mismatch. Not built yet.
    * - R7
      - One loop run takes far more than the planned CPU time (170 s for 300 devices over 32 us),
        so CI could not end within 60 minutes on two cores.
@@ -187,8 +188,9 @@ Cases of the second review
        ss (signoff run in CI, doc/k1.rst). The detector's bias mirror must feed K1 with copies of
        the fixed reference, so the condition under which the threshold was signed off stays true.
      - Step 1: k1_threshold row at tt, ss_hot, ff_cold and ss_cold on the extracted K1 (signoff
-       run, figures in doc/k1.rst). Step 3: the bias mirror feeds K1 as it is fed in the offset
-       bench.
+       run, figures in doc/k1.rst). The bias mirror sources 10.01 to 10.09 uA into each K1's
+       ibias pin over the front-end corners and VDD 3.0 and 3.6 V, a cascoded copy of iref as in
+       the offset bench (bias bench, doc/frontend.rst).
 
 Findings of the review after K1
 -------------------------------

@@ -1,0 +1,474 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sizer import equations, mismatch
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDINS = ROOT / "tests" / "cases" / "frontend"
+K1_OFFSET = ROOT / "tests" / "cases" / "offset" / "k1_standin.spice"
+HEIGHTS = ROOT / "benches" / "pulse_heights.py"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+ENVIRONMENT = dict(os.environ, PDK="ihp-sg13g2")
+
+EDGES_NS = (10, 25, 50, 100)
+RESISTANCE = 16e3
+CAPACITANCE = 1e-12
+THRESHOLD = 0.05
+VOFF = 1.6
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def run_deck(folder, bench, cells=None, instances=None, params=None):
+    """Runs a bench on the stand-ins in tests/cases/frontend, or on the files given in cells, with
+    parameters added to instance lines and .param lines placed after the deck. Returns every
+    printed figure as a list, in the order printed, and the log."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    cells = cells or {}
+    text = (ROOT / "benches" / bench).read_text()
+    text = re.sub(r"(?m)^\.lib .*\n", "", text)
+    text = re.sub(r"(?m)^\.include \.\./netlist/(\w+)\.spice$",
+                  lambda match: f".include {cells.get(match.group(1), STANDINS / (match.group(1) + '.spice'))}", text)
+    for instance, values in (instances or {}).items():
+        extra = " ".join(f"{name}={value}" for name, value in values.items())
+        text, count = re.subn(rf"(?m)^({instance} .*)$", rf"\1 {extra}", text)
+        assert count == 1, f"{bench} has no line for {instance}"
+
+    # signoff places its parameters after the deck, and the last .param wins
+    if params:
+        lines = "".join(f".param {name}={value}\n" for name, value in params.items())
+        text, count = re.subn(r"(?m)^\.end\s*\Z", lines + ".end\n", text)
+        assert count == 1, f"{bench} has no .end"
+
+    deck = folder / bench
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=120, env=ENVIRONMENT)
+    return read_figures(result.stdout), result.stdout + result.stderr
+
+
+def garble(folder, cell, old, new):
+    text = (STANDINS / f"{cell}.spice").read_text()
+    assert old in text
+    path = folder / f"{cell}_garbled.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def printed_values(log, name):
+    return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)]
+
+
+# bias mirror
+
+LOADS = {"ib": 1.5, "ich": 1.6, "ik2": 1.5, "ivr": 0.9, "isf": 1.9}
+NOMINAL = {"ib_a": 10e-6, "ib_b": 11e-6, "ich_a": 6e-6, "ich_b": 6.5e-6, "ik2": 9e-6, "ivr": 8e-6, "isf": 12e-6}
+
+
+def mirrored_ua(nominal, supply, load, knee, slope):
+    return nominal * 1e6 * (1 + slope * (supply - 3.3)) * min(max((supply - load) / knee, 0), 1)
+
+
+@pytest.mark.parametrize("knee", [0.4, 1.2])
+def test_bias_currents_headroom_and_powerdown(tmp_path, knee):
+    slope, own, leak = 0.05, 20e-6, 5e-12
+    knobs = {name: f"{value * 1e6:g}u" for name, value in NOMINAL.items()}
+    knobs |= {"knee": knee, "supply_slope": slope, "own": "20u", "leak": "5p"}
+    figures, log = run_deck(tmp_path, "bias.sp", instances={"Xdut": knobs})
+
+    # the 10 uA of iref leaves through vss, so it counts as the cell's own
+    assert figures["own_ua"] == pytest.approx([(own + 10e-6 + leak) * 1e6], abs=2e-5), log
+
+    for name, outputs in (("ib_ua", ("ib_a", "ib_b")), ("ich_ua", ("ich_a", "ich_b")), ("ik2_ua", ("ik2",)),
+                          ("ivr_ua", ("ivr",)), ("isf_ua", ("isf",))):
+        load = LOADS[name[:-3]]
+        expected = [mirrored_ua(NOMINAL[output], supply, load, knee, slope)
+                    for supply in (3.0, 3.6) for output in outputs]
+        assert figures[name] == pytest.approx(expected, rel=1e-6), (name, log)
+
+    # 1% below full current where supply - v(ib_a) = 0.99 knee, at 3.0 V
+    assert figures["headroom_v"] == pytest.approx([3.0 - 0.99 * knee - 1.5], abs=1e-4), log
+    assert figures["pd_pa"] == pytest.approx([5.0], abs=1e-3), log
+    assert figures["pd_iref_pa"] == pytest.approx([0.0], abs=1e-3), log
+
+
+# voff reference
+
+def settle_ns(edge_ns, at_ns, height, rise_ns=1, hold_ns=2, decay_ns=20):
+    """time from the edge until a bump of the stand-in has decayed to 1 mV"""
+    return at_ns + rise_ns + hold_ns + decay_ns * math.log(abs(height) / 1e-3) - edge_ns
+
+
+def test_reference_excursion_settling_and_supply(tmp_path):
+    bumps = {"first_at": "120n", "first_height": "5m", "second_at": "630n", "second_height": "-3m"}
+    figures, log = run_deck(tmp_path, "reference.sp",
+                            instances={"Xreference": bumps, "Xbias": {"supply_slope": 0.05}})
+    assert figures["voff_excursion_mv"] == pytest.approx([5.0, 3.0], abs=1e-3), log
+    assert figures["voff_settle_ns"] == pytest.approx(
+        [settle_ns(100, 120, 5e-3), settle_ns(600, 630, -3e-3)], abs=0.02), log
+
+    # voff is 0.6 V above the drop of the ivr output across 100 kOhm, and that output is 10 uA
+    # at 3.3 V and grows by 5% per volt
+    expected = [0.6 + 100e3 * 10e-6 * (1 + 0.05 * (supply - 3.3)) for supply in (3.0, 3.6)]
+    assert figures["voff_v"] == pytest.approx(expected, abs=1e-6), log
+
+
+@pytest.mark.parametrize("early, late", [(4e-3, 2e-3), (2e-3, 4e-3)])
+def test_reference_two_bumps_in_one_window(tmp_path, early, late):
+    # the largest excursion and the last time out of the 1 mV band, wherever they lie in the window
+    bumps = {"first_at": "110n", "first_height": early, "second_at": "300n", "second_height": late,
+             "third_at": "620n", "third_height": "2m"}
+    figures, log = run_deck(tmp_path, "reference.sp", instances={"Xreference": bumps})
+    assert figures["voff_excursion_mv"] == pytest.approx([4.0, 2.0], abs=1e-3), log
+    assert figures["voff_settle_ns"] == pytest.approx(
+        [settle_ns(100, 300, late), settle_ns(600, 620, 2e-3)], abs=0.02), log
+
+
+def test_reference_quiet_window_settles_at_once(tmp_path):
+    figures, log = run_deck(tmp_path, "reference.sp",
+                            instances={"Xreference": {"first_at": "120n", "first_height": "5m"}})
+    assert figures["voff_settle_ns"][0] == pytest.approx(settle_ns(100, 120, 5e-3), abs=0.02), log
+    assert figures["voff_settle_ns"][1:] in ([], [0.0]), log
+
+
+# pulse widths, heights and delays
+
+def ramp_width_ns(resistance, edge_ns):
+    return equations.pulse_width(resistance=resistance, capacitance=CAPACITANCE, swing=1.0,
+                                 rise_time=edge_ns * 1e-9, threshold=THRESHOLD) * 1e9
+
+
+def fall_after_edge_ns(resistance, edge_ns):
+    _, falling = equations.threshold_crossings(resistance=resistance, capacitance=CAPACITANCE, swing=1.0,
+                                               rise_time=edge_ns * 1e-9, threshold=THRESHOLD)
+    return falling * 1e9 - edge_ns
+
+
+def least_squares_slope(widths):
+    count = len(EDGES_NS)
+    edge_sum = sum(EDGES_NS)
+    square_sum = sum(edge * edge for edge in EDGES_NS)
+    cross_sum = sum(edge * width for edge, width in zip(EDGES_NS, widths))
+    return (count * cross_sum - edge_sum * sum(widths)) / (count * square_sum - edge_sum**2)
+
+
+def canl_scale_for(difference_ns, edge_ns=10):
+    """canl resistance over canh resistance that makes the canh width exceed the canl width by
+    difference_ns, by bisection on the ramp response"""
+    def excess(scale):
+        return ramp_width_ns(RESISTANCE, edge_ns) - ramp_width_ns(RESISTANCE * scale, edge_ns) - difference_ns
+
+    low, high = 0.9, 1.1
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (excess(low) > 0) == (excess(middle) > 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# path a sees canh in slots 0 and 1 and canl in 2 and 3, path b the opposite, so that the printed
+# widths of an edge go h h l l (path a) and l l h h (path b)
+@pytest.mark.parametrize("delay_a, delay_b, scale", [(1, 3, 1.25), (1, 3, 0.8), (3, 1, 1.25), (3, 1, 0.8)])
+def test_pulse_against_ramp_response(tmp_path, delay_a, delay_b, scale):
+    figures, log = run_deck(tmp_path, "pulse.sp", instances={
+        "Xdifferentiator": {"r_scale": scale},
+        "Xk1_a": {"delay": f"{delay_a}n"},
+        "Xk1_b": {"delay": f"{delay_b}n"},
+    })
+    canh = [ramp_width_ns(RESISTANCE, edge) for edge in EDGES_NS]
+    canl = [ramp_width_ns(RESISTANCE * scale, edge) for edge in EDGES_NS]
+    for index, edge in enumerate(EDGES_NS):
+        high, low = canh[index], canl[index]
+        assert figures[f"width_{edge}_ns"] == pytest.approx([high, high, low, low, low, low, high, high], abs=0.08), log
+        assert figures[f"width_diff_{edge}_ns"] == pytest.approx([high - low] * 4, abs=0.02), log
+
+        peak_h = equations.ramp_peak(resistance=RESISTANCE, capacitance=CAPACITANCE, swing=1.0, rise_time=edge * 1e-9)
+        peak_l = equations.ramp_peak(resistance=RESISTANCE * scale, capacitance=CAPACITANCE, swing=1.0,
+                                     rise_time=edge * 1e-9)
+        for name, peak in (("h_rise", peak_h), ("h_fall", peak_h), ("l_rise", peak_l), ("l_fall", peak_l)):
+            assert figures[f"height_{name}_{edge}_mv"] == pytest.approx([peak * 1e3], rel=3e-4), (name, log)
+
+        # the output delay adds to the later fall of the two lines
+        latest = max(fall_after_edge_ns(RESISTANCE, edge), fall_after_edge_ns(RESISTANCE * scale, edge))
+        assert figures[f"delay_{edge}_ns"] == pytest.approx([latest + max(delay_a, delay_b)], abs=0.03), log
+
+    slope_h, slope_l = least_squares_slope(canh), least_squares_slope(canl)
+    expected = [slope_h, slope_l, slope_h, slope_l, slope_l, slope_h, slope_l, slope_h]
+    assert figures["slope_ns_per_ns"] == pytest.approx(expected, abs=1e-3), log
+
+
+@pytest.mark.parametrize("difference", [0.21, -0.21])
+def test_pulse_width_difference_past_limit(tmp_path, difference):
+    scale = canl_scale_for(difference)
+    figures, log = run_deck(tmp_path, "pulse.sp", instances={"Xdifferentiator": {"r_scale": f"{scale:.9f}"}})
+    for edge in EDGES_NS:
+        expected = ramp_width_ns(RESISTANCE, edge) - ramp_width_ns(RESISTANCE * scale, edge)
+        assert figures[f"width_diff_{edge}_ns"] == pytest.approx([expected] * 4, abs=0.008), log
+
+    # the 10 ns rows lie outside +-0.2 ns on the side of their sign
+    if difference > 0:
+        assert min(figures["width_diff_10_ns"]) > 0.2, log
+    else:
+        assert max(figures["width_diff_10_ns"]) < -0.2, log
+
+
+def test_pulse_missing_inside_run_prints_nothing(tmp_path):
+    # slot 5 runs from 2.0 to 2.4 us
+    figures, log = run_deck(tmp_path, "pulse.sp", instances={"Xk1_a": {"mute_from": "2000n", "mute_to": "2400n"}})
+    assert not figures, log
+    assert "pulse: path a has no pulse inside slot 5" in log, log
+
+
+@pytest.mark.parametrize("instances", [
+    {"Xk1_a": {"mute_from": "6000n", "mute_to": "6400n"}},
+    {"Xk1_b": {"threshold": "0.2"}},
+    {"Xk1_a": {"stop_at": "3000n"}},
+], ids=["last_slot_muted", "threshold_over_100ns_height", "transient_stopped"])
+def test_pulse_missing_at_end_prints_nothing(tmp_path, instances):
+    figures, log = run_deck(tmp_path, "pulse.sp", instances=instances)
+    assert not figures, log
+
+
+# pulse heights against the exact ramp response
+
+FILTER_NETLIST = """\
+* filter
+.subckt differentiator canh canl chf clf voff vdd vss
+XCH chf canh cap_cmim w=25u l=25u
+XCL clf canl cap_cmim w=25u l=25u
+XRH chf voff vss rppd w=3u l=180u b=0
+XRL clf voff vss rppd w=3u l=180u b=0
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def filter_values():
+    # tt is res_typ and cap_typ at 27 C
+    kit = mismatch.load()
+    return kit.rppd.resistance(3.0, 180.0, 0, corner="typ", temp=27.0), kit.cmim.capacitance(25.0, 25.0, corner="typ")
+
+
+def run_heights(folder, log_text, netlist_text=FILTER_NETLIST, corner="tt"):
+    log = folder / "run.log"
+    if log_text is not None:
+        log.write_text(log_text)
+    netlist = folder / "differentiator.spice"
+    if netlist_text is not None:
+        netlist.write_text(netlist_text)
+    result = subprocess.run([sys.executable, str(HEIGHTS), "--log", str(log), "--corner", corner,
+                             "--netlist", str(netlist)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60, env=ENVIRONMENT)
+    return result.returncode, read_figures(result.stdout), result.stdout + result.stderr
+
+
+def heights_log(values):
+    """the echo lines of pulse.sp for heights given by (line, direction, edge)"""
+    return "".join(f"height_{line}_{direction}_{edge}_mv = {value:.6f}\n"
+                   for (line, direction, edge), value in values.items())
+
+
+def exact_heights(resistance, capacitance):
+    return {(line, direction, edge): equations.ramp_peak(resistance=resistance, capacitance=capacitance, swing=1.0,
+                                                         rise_time=edge * 1e-9) * 1e3
+            for edge in EDGES_NS for line in "hl" for direction in ("rise", "fall")}
+
+
+def test_heights_from_pulse_bench(tmp_path, filter_values):
+    resistance, capacitance = filter_values
+    node, scale = 0.1e-12, 1.02
+    _, log = run_deck(tmp_path, "pulse.sp", instances={"Xdifferentiator": {
+        "r": f"{resistance:.6f}", "c": f"{capacitance:.6e}", "node": "0.1p", "r_scale": scale}})
+    status, figures, output = run_heights(tmp_path, log)
+    assert status == 0, output
+    assert figures["filter_kohm"] == pytest.approx([resistance / 1e3], abs=1e-4), output
+    assert figures["filter_pf"] == pytest.approx([capacitance * 1e12], abs=1e-4), output
+    assert figures["node_pf"] == pytest.approx([node * 1e12], abs=0.002), output
+
+    # the node capacitance slows the filter without changing its plateau R C dV/dt
+    expected = []
+    for edge in EDGES_NS:
+        rise_time = edge * 1e-9
+        exact = equations.ramp_peak(resistance=resistance, capacitance=capacitance, swing=1.0, rise_time=rise_time)
+        for line_resistance in (resistance, resistance, resistance * scale, resistance * scale):
+            loaded = line_resistance * (capacitance + node)
+            height = line_resistance * capacitance / rise_time * -math.expm1(-rise_time / loaded)
+            expected.append((height / exact - 1) * 100)
+    assert figures["height_error_pct"] == pytest.approx(expected, abs=0.03), output
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_heights_past_limit(tmp_path, filter_values, sign):
+    # every height 5.05% off the exact one but the 50 ns canl fall, 4.95% off
+    exact = exact_heights(*filter_values)
+    heights = {key: value * (1 + sign * 0.0505) for key, value in exact.items()}
+    heights[("l", "fall", 50)] = exact[("l", "fall", 50)] * (1 + sign * 0.0495)
+    status, figures, output = run_heights(tmp_path, heights_log(heights))
+    assert status == 0, output
+    expected = [sign * 5.05] * 16
+    expected[11] = sign * 4.95
+    assert figures["height_error_pct"] == pytest.approx(expected, abs=1e-3), output
+    assert sum(abs(error) > 5.0 for error in figures["height_error_pct"]) == 15, output
+
+
+def drop_key(values, key):
+    return {name: value for name, value in values.items() if name != key}
+
+
+@pytest.mark.parametrize("case", ["no_log", "missing_height", "garbled_height", "twice", "no_netlist",
+                                  "no_rh_line", "unknown_corner", "empty_log"])
+def test_heights_bad_input_prints_nothing(tmp_path, filter_values, case):
+    heights = exact_heights(*filter_values)
+    log_text, netlist_text, corner = heights_log(heights), FILTER_NETLIST, "tt"
+    if case == "no_log":
+        log_text = None
+    elif case == "missing_height":
+        log_text = heights_log(drop_key(heights, ("h", "fall", 25)))
+    elif case == "garbled_height":
+        log_text = log_text.replace("height_l_rise_50_mv = ", "height_l_rise_50_mv = 1.2.")
+    elif case == "twice":
+        log_text += heights_log({("h", "rise", 100): heights[("h", "rise", 100)]})
+    elif case == "no_netlist":
+        netlist_text = None
+    elif case == "no_rh_line":
+        netlist_text = FILTER_NETLIST.replace("XRH chf voff vss rppd w=3u l=180u b=0\n", "")
+    elif case == "unknown_corner":
+        corner = "nocorner"
+    elif case == "empty_log":
+        log_text = ""
+    status, figures, output = run_heights(tmp_path, log_text, netlist_text, corner)
+    assert status == 1, output
+    assert not figures, output
+
+
+def test_heights_nan_prints_nothing(tmp_path, filter_values):
+    log_text = re.sub(r"(?m)^(height_h_rise_25_mv = ).*$", r"\1nan", heights_log(exact_heights(*filter_values)))
+    status, figures, output = run_heights(tmp_path, log_text)
+    assert status == 1, output
+    assert not figures, output
+
+
+# line capacitance
+
+def line_capacitance_pf(driven, other, voff_resistance):
+    """capacitance seen from a line at 1 MHz: its filter to voff, and voff loaded by its source
+    resistance and the other filter to its grounded line"""
+    omega = 2 * math.pi * 1e6
+    own = 1 / (1j * omega * CAPACITANCE) + driven
+    rest = 1 / (1 / voff_resistance + 1 / (other + 1 / (1j * omega * CAPACITANCE)))
+    return (1 / (own + rest)).imag / omega * 1e12
+
+
+def test_cin_line_and_voff(tmp_path):
+    scale, rout = 1.5, 2e3
+    figures, log = run_deck(tmp_path, "cin.sp", instances={
+        "Xdifferentiator": {"r_scale": scale}, "Xreference": {"rout": "2k"}})
+    canh = line_capacitance_pf(RESISTANCE, RESISTANCE * scale, rout)
+    canl = line_capacitance_pf(RESISTANCE * scale, RESISTANCE, rout)
+    assert figures["line_pf"] == pytest.approx([canh, canl] * 4, abs=1e-5), log
+
+    omega = 2 * math.pi * 1e6
+    branches = [1 / rout] + [1 / (resistance + 1 / (1j * omega * CAPACITANCE))
+                             for resistance in (RESISTANCE, RESISTANCE * scale)]
+    assert figures["voff_kohm"] == pytest.approx([abs(1 / sum(branches)) / 1e3], rel=1e-5), log
+
+
+def test_cin_past_limit(tmp_path):
+    # a filter capacitor of C gives C / (1 + (w R C)^2) with voff held, so solve for 2.01 pF
+    target, omega = 2.01e-12, 2 * math.pi * 1e6
+    factor = (omega * RESISTANCE) ** 2
+    capacitance = (1 - math.sqrt(1 - 4 * factor * target**2)) / (2 * factor * target)
+    figures, log = run_deck(tmp_path, "cin.sp", instances={"Xdifferentiator": {"c": f"{capacitance:.6e}"}})
+    assert figures["line_pf"] == pytest.approx([2.01] * 8, abs=1e-4), log
+    assert min(figures["line_pf"]) > 2.0, log
+
+
+# gate voltages for a bus step
+
+@pytest.mark.parametrize("bump", [0.0, 5.0])
+def test_bus_step_gate_extremes(tmp_path, bump):
+    # without a bump the extremes are those of chf on inp_a, the first node. a voff bump of 5 V up
+    # at 300 ns and down at 800 ns moves them to inn_a and inp_b, which carry voff
+    bumps = {"first_at": "300n", "first_height": bump, "second_at": "800n", "second_height": -bump, "decay": "5n"}
+    figures, log = run_deck(tmp_path, "bus_step.sp", instances={"Xreference": bumps})
+    peak = equations.ramp_peak(resistance=RESISTANCE, capacitance=CAPACITANCE, swing=5.0, rise_time=10e-9)
+    highest, lowest = max(VOFF + peak, VOFF + bump), min(VOFF - peak, VOFF - bump)
+    assert figures["gate_max_v"] == pytest.approx([highest], abs=1e-3), log
+    assert figures["gate_min_v"] == pytest.approx([lowest], abs=1e-3), log
+    assert figures["gate_over_vdd_v"] == pytest.approx([highest - 3.3], abs=1e-3), log
+    assert figures["gate_under_vss_v"] == pytest.approx([-lowest], abs=1e-3), log
+    assert figures["chf_max_v"] == pytest.approx([VOFF + peak], abs=1e-3), log
+    assert figures["chf_min_v"] == pytest.approx([VOFF - peak], abs=1e-3), log
+    assert figures["voff_max_v"] == pytest.approx([VOFF + bump], abs=1e-3), log
+    assert figures["voff_min_v"] == pytest.approx([VOFF - bump], abs=1e-3), log
+
+
+# offset deck at the ends of voff and iref, as k1_common_mode runs it
+
+@pytest.mark.parametrize("voff", [1.38, 1.79])
+@pytest.mark.parametrize("ibias", ["9.5u", "10.5u"])
+def test_common_mode_ends(tmp_path, voff, ibias):
+    threshold, offset = 0.05, 0.002
+    figures, log = run_deck(tmp_path, "offset.sp", cells={"k1": K1_OFFSET},
+                            instances={"Xdut": {"threshold": "50m", "offset": "2m", "sharpness": "1u"}},
+                            params={"voff": voff, "ibias": ibias})
+    expected = {"trip_a": voff + threshold + offset, "trip_b": voff - threshold - offset,
+                "trip_c": voff - threshold + offset, "trip_d": voff + threshold - offset}
+    for name, value in expected.items():
+        assert printed_values(log, name)[-1] == pytest.approx(value, abs=10.5e-6), (name, log)
+
+    # only the ibias source draws from vdd in the stand-in
+    assert figures["supply_ua"] == pytest.approx([float(ibias[:-1])], abs=1e-3), log
+    assert figures["vos_mv"] == pytest.approx([2.0], abs=0.02), log
+    assert figures["threshold_mv"] == pytest.approx([50.0], abs=0.02), log
+
+
+@pytest.mark.parametrize("voff, threshold", [(1.38, 44.9), (1.79, 55.1)])
+def test_common_mode_threshold_past_limit(tmp_path, voff, threshold):
+    figures, log = run_deck(tmp_path, "offset.sp", cells={"k1": K1_OFFSET},
+                            instances={"Xdut": {"threshold": f"{threshold}m", "offset": "0"}},
+                            params={"voff": voff, "ibias": "10u"})
+    assert figures["threshold_mv"] == pytest.approx([threshold], abs=0.02), log
+    assert not 45.0 <= figures["threshold_mv"][0] <= 55.0, log
+
+
+# a missing or garbled cell leaves every bench without a figure
+
+@pytest.mark.parametrize("bench, cell, old, new", [
+    ("bias.sp", "bias_mirror", None, None),
+    ("bias.sp", "bias_mirror", "Bib_a vdd ib_a I =", "Bib_a vdd ib_a I"),
+    ("reference.sp", "reference", None, None),
+    ("reference.sp", "reference", "Bsource source vss V =", "Bsource source vss V"),
+    ("pulse.sp", "differentiator", None, None),
+    ("pulse.sp", "differentiator", "Ch chf canh {c}", "Ch chf canh {c"),
+    ("pulse.sp", "k1", "Bcore core 0 V =", "Bcore core 0 V"),
+    ("cin.sp", "differentiator", None, None),
+    ("cin.sp", "input_selector", None, None),
+    ("bus_step.sp", "input_selector", None, None),
+    ("bus_step.sp", "input_selector", "Bpos pos 0 V =", "Bpos pos 0 V"),
+])
+def test_missing_or_garbled_cell_prints_nothing(tmp_path, bench, cell, old, new):
+    path = tmp_path / "missing.spice" if old is None else garble(tmp_path, cell, old, new)
+    figures, log = run_deck(tmp_path, bench, cells={cell: path})
+    assert not figures, log
