@@ -145,7 +145,9 @@ derives both from tau = 16 ns and C = 1 pF: R = tau / C = 16 kOhm (corner freque
 rppd length for 16 kOhm at res_typ (184.985 um with no bend) and the cap_cmim side for 1 pF at
 cap_typ (25.765 um). The netlist header records each with the command that wrote it. A gate-grounded
 nmos and a gate-to-vdd pmos (1 um and 2 um by 0.45 um) clamp each filter node to the rails. They stay
-off for pulses within the rails, which a 10 ns edge of 1 V (0.74 V) is.
+off for pulses within the rails. The highest filter node of a normal pulse is voff plus the 10 ns
+height, 1.756 + 0.65 = 2.41 V at ss_cold against 3.0 V, and the lowest is 1.411 - 0.65 = 0.76 V at
+ff_hot, so neither clamp comes within 0.5 V of conducting.
 
 Input selector
 --------------

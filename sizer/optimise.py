@@ -241,7 +241,9 @@ def run(args):
 
     memory = optuna.storages.InMemoryStorage() if args.storage is None else None
     try:
-        sizes = netlist.load_sizes(args.sizes)
+        # the study sizes K1 alone, so the other cells' tables stay out of the file it writes
+        sizes = {group: content for group, content in netlist.load_sizes(args.sizes).items()
+                 if group not in netlist.CELL_TABLES}
         model = Model(args.config, args.tables)
         study, best, today, elapsed = run_study(
             sizes, model, args.trials, args.seed, args.storage or memory, args.study, args.join)
