@@ -1,5 +1,4 @@
 import copy
-import math
 
 from . import equations, kit as rules, mismatch
 

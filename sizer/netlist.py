@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit
+from . import frontend, kit
 
 DEFAULT_SIZES = "design/sizes.toml"
 
@@ -317,8 +317,6 @@ def render(template_text, sizes, header, problems, cell=None):
     if table is ABSENT:
         problems.add(cell.table, "missing table")
         return ""
-    if not isinstance(table, dict):
-        return ""
 
     reads = Reads()
     context = {"generated": header}
@@ -384,8 +382,6 @@ def write(path, text):
 
 
 def build(sizes_path, template_path, out_path, cell_name="k1"):
-    from . import frontend
-
     cell = CELLS[cell_name]
     sizes = load_sizes(sizes_path)
     try:
@@ -423,6 +419,7 @@ def run(args):
         names = list(CELLS)
 
     written = {}
+    printed = set()
     status = 0
     for name in names:
         cell = CELLS[name]
@@ -437,8 +434,11 @@ def run(args):
             continue
 
         if problems:
+            # a problem of the file is found again for every cell, and printed once
             for line in problems.lines:
-                print(f"sizer: {args.sizes}: {line}", file=sys.stderr)
+                if line not in printed:
+                    print(f"sizer: {args.sizes}: {line}", file=sys.stderr)
+                    printed.add(line)
             print(f"sizer: {out} not written, {len(problems.lines)} problem(s)", file=sys.stderr)
             status = 1
             continue
