@@ -344,6 +344,8 @@ the 30,000 um2 limit (finding R17). K1 must still come down to 4,000 um2.
 CPU time
 --------
 
-The front-end benches add 25 runs to the sign-off: the pulse bench takes about 67 CPU-seconds with the
-extracted K1 at tt, the bus_step bench 25, the cin bench 13, the k1_common_mode bench four offset runs
-per corner, and the bias and reference benches a few seconds each. The CI total is printed by .ci/run.
+The front-end benches add 25 runs at five corners and 20 offset runs to the sign-off. The pulse bench
+takes about 67 CPU-seconds with the extracted K1 at tt, the bus_step bench 25 and the cin bench 13,
+by hand at tt. In the CI run of commit 7fe221f on a fresh clone, the sign-off took 1,724 CPU-seconds
+(its spec group 1,056, its faults 565), against 1,080 before the front end, and the whole of .ci/run
+took 45.1 CPU-minutes and 829 s of wall time on eight cores, against the plan's 105 CPU-minutes.

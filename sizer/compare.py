@@ -60,10 +60,13 @@ def read_predictions(path):
     return predictions
 
 
-def read_values(path):
-    """Figures of a signoff values.csv, by (row, corner), with the netlist and sample count."""
+def read_values(path, rows):
+    """Figures of the given rows of a signoff values.csv, by (row, corner), with the netlist and
+    sample count. Other rows may print several values at a corner and are passed over."""
     values = {}
     for row, where, value, unit, netlist in read_rows(path, ["row", "where", "value", "unit", "netlist"]):
+        if row not in rows:
+            continue
         samples = None
         match = SIGMA_WHERE.match(where)
         if match:
@@ -131,14 +134,16 @@ def split(text):
 def build_checks(args):
     checks = []
     if args.signoff:
-        signoff = read_values(args.signoff)
-        for figure in split(args.figures):
+        figures = split(args.figures)
+        for figure in figures:
             if figure not in predict.FIGURES:
                 raise CompareError(f"unknown figure {figure} (known: {', '.join(predict.FIGURES)})")
+        signoff = read_values(args.signoff, figures)
+        for figure in figures:
             for corner in split(args.corners):
                 checks.append((figure, corner, signoff, None))
     for path in DEFAULT_OFFSET_LIST if args.offset is None else [path for path in args.offset if path]:
-        offset = read_values(path)
+        offset = read_values(path, {SIGMA_FIGURE})
         found = [corner for figure, corner in offset if figure == SIGMA_FIGURE]
         wanted = split(args.offset_corners) if args.offset_corners else found
         if not wanted:

@@ -124,6 +124,8 @@ def test_garbled_prediction_row_fails(tmp_path, capsys, row):
     ("values.csv", "row,where,value,unit,netlist", "row,where,value", "header"),
     ("k1.csv", "tt,k1_current,74.0,uA\n", "tt,k1_current,74.0,uA\ntt,k1_current,75.0,uA\n", "given twice"),
     ("values.csv", "k1_current,tt,74.0,uA", "k1_current,tt,74.0,mA", "predicted in uA, simulated in mA"),
+    ("values.csv", "k1_current,tt,74.0,uA,layout\n", "k1_current,tt,74.0,uA,layout\nk1_current,tt,75.0,uA,layout\n",
+     "k1_current at tt is given twice"),
 ])
 def test_edited_input_fails(tmp_path, capsys, name, old, new, message):
     args = write(tmp_path)
@@ -145,3 +147,12 @@ def test_nothing_to_compare_fails(tmp_path, capsys):
     args[args.index("--offset") + 1] = ""
     assert cli.main(args) == 1
     assert "nothing to compare" in capsys.readouterr().err
+
+
+# rows that sizer compare does not take may print several values at a corner, as the front-end
+# benches' stretch rows do
+def test_other_rows_with_several_values_pass(tmp_path, capsys):
+    args = write(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(path.read_text() + "bias_k1_current,tt,10.03,uA,schematic\nbias_k1_current,tt,10.04,uA,schematic\n")
+    assert cli.main(args) == 0, capsys.readouterr().err

@@ -140,6 +140,20 @@ def test_cascode_bias_at_the_least_length(write_design, tmp_path, capsys):
     assert device_line(out.read_text(), "XMPCB")["l"] == "0.45u"
 
 
+# 1.5 fF/um2 and 40 aF/um: a 1.13 um square holds 2.0963 fF and a 1.15 um square 2.1678 fF, either
+# side of the 1.14 um least cap_cmim
+@pytest.mark.parametrize("capacitance_pf, side", [(0.0020963, None), (0.0021678, "1.15u")])
+def test_decoupling_at_the_least_cap_cmim(write_design, tmp_path, capsys, capacitance_pf, side):
+    out = tmp_path / "reference.spice"
+    status, err = render_cell(write_design({"reference.design.decoupling_pf": capacitance_pf}), "reference", out, capsys)
+    if side is None:
+        assert status != 0
+        assert "reference.cap.cv: 1.13 um square for 0.0020963 pF is below the cap_cmim minimum of 1.14 um" in err
+    else:
+        assert status == 0, err
+        assert device_line(out.read_text(), "XCV")["w"] == side
+
+
 # the whole set
 
 @pytest.fixture
