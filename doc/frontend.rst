@@ -344,8 +344,8 @@ the 30,000 um2 limit (finding R17). K1 must still come down to 4,000 um2.
 CPU time
 --------
 
-The front-end benches add 25 runs at five corners and 20 offset runs to the sign-off. The pulse bench
-takes about 67 CPU-seconds with the extracted K1 at tt, the bus_step bench 25 and the cin bench 13,
-by hand at tt. In the CI run of commit 7fe221f on a fresh clone, the sign-off took 1,724 CPU-seconds
+The front-end benches add 25 runs to the sign-off (five benches at five corners) and 20 offset runs
+(k1_common_mode). At tt the pulse bench takes about 67 CPU-seconds with the extracted K1 (signoff
+sim), and the bus_step and cin benches 25 and 13 CPU-seconds with the K1 schematic (by hand). In the CI run of commit 7fe221f on a fresh clone, the sign-off took 1,724 CPU-seconds
 (its spec group 1,056, its faults 565), against 1,080 before the front end, and the whole of .ci/run
 took 45.1 CPU-minutes and 829 s of wall time on eight cores, against the plan's 105 CPU-minutes.
