@@ -9,8 +9,8 @@ the path exchange (swap). The four cells are written by ``python -m sizer netlis
 templates in sizer/templates and the tables of design/sizes.toml. The schematics are built and
 measured. Their layouts come with the detector layout and stay in signoff/pending.
 
-Unless a run is named, the figures below are from ``signoff run signoff/detector.toml`` of this
-issue's final commit (build/signoff/detector/spec/values.csv), with the extracted K1 and the
+Unless a run is named, the figures below are from ``signoff run signoff/detector.toml`` in the CI
+run of commit 93ca18d (build/signoff/detector/spec/values.csv), with the extracted K1 and the
 schematics of the front-end cells, at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 Bias mirror
@@ -120,7 +120,7 @@ its gate 1.0 to 1.2 V above voff, which leaves no headroom at 3.0 V, and so was 
      - tt
      - Over the five corners
    * - voff_v at VDD 3.0 and 3.6 V
-     - 10 uA x 69.3 kOhm + Vsg (0.906 V at 10 uA, tt) = 1.599 V
+     - 10 uA x 69.3 kOhm + Vsg (0.906 V for a 20/2 pmos at 10 uA, tt, op by hand) = 1.599 V
      - 1.598 and 1.599 V
      - 1.411 (ff_hot) to 1.756 V (ss_cold)
    * - voff_excursion_mv, 10 ns canh against 11 ns canl
@@ -188,8 +188,9 @@ Pulses
 
 The pulse bench drives both lines with ramps of 1 V in 10, 25, 50 and 100 ns through the four slots
 above, with both K1 and the whole front end. The transient uses reltol 1e-4 and steps of at most
-1 ns. At tt its width differences agree within 0.01 ns with a run of 0.1 ns steps (3.8 CPU-minutes
-against 34 s, schematic K1), and at ss_cold within 0.02 ns with a run of 0.2 ns steps. benches/pulse_heights.py
+1 ns. In runs by hand during this issue with the K1 schematic, its width differences agreed within
+0.01 ns at tt with a run of 0.1 ns steps (3.8 CPU-minutes against 34 s), and within 0.02 ns at
+ss_cold with a run of 0.2 ns steps. benches/pulse_heights.py
 compares the heights with the exact ramp response of the sizing library (equations.ramp_peak) at
 the corner's rppd and cap_cmim values, read from the kit.
 
@@ -230,8 +231,8 @@ the corner's rppd and cap_cmim values, read from the kit.
 The heights fall short of the equation by more than 5% at 10 and 25 ns edges at every corner, and
 by 5.07% at 50 ns at ss_hot. These are listed misses of the pulse_height_error row. The filter node carries about 0.20 pF besides the
 1 pF cap_cmim (pulse.node_pf, 0.198 to 0.216 pF), most of it the gate of K1's 80 um2 input device
-(176 fF in an ac run of the node at tt, 48 fF from the two selectors and 31 fF from the clamps and the
-rppd). The plateau R C dV/dt does not depend on it, but the time constant becomes R (C + 0.204 pF) =
+(176 fF in an ac run of the node at tt by hand, 48 fF from the two selectors and 31 fF from the clamps
+and the rppd). The plateau R C dV/dt does not depend on it, but the time constant becomes R (C + 0.204 pF) =
 19.3 ns, and the exact response with that time constant gives 647.8 mV at 10 ns, where the bench
 measures 647.8 mV. With the filter nodes buffered ideally (followers study below) the heights come
 within 0.4% of the equation. The widths at K1's output are longer than the loaded equation by 4.9 to
@@ -346,6 +347,9 @@ CPU time
 
 The front-end benches add 25 runs to the sign-off (five benches at five corners) and 20 offset runs
 (k1_common_mode). At tt the pulse bench takes about 67 CPU-seconds with the extracted K1 (signoff
-sim), and the bus_step and cin benches 25 and 13 CPU-seconds with the K1 schematic (by hand). In the CI run of commit 7fe221f on a fresh clone, the sign-off took 1,724 CPU-seconds
-(its spec group 1,056, its faults 565), against 1,080 before the front end, and the whole of .ci/run
-took 45.1 CPU-minutes and 829 s of wall time on eight cores, against the plan's 105 CPU-minutes.
+sim), and the bus_step and cin benches 25 and 13 CPU-seconds with the K1 schematic (by hand).
+
+In the CI run of commit 93ca18d on a fresh clone with an empty HOME, the sign-off took 1,645
+CPU-seconds (its spec group 1,009, its faults 545), against 1,080 before the front end, and the whole
+of .ci/run took 42.8 CPU-minutes and 777 s of wall time on eight cores, against the plan's 105
+CPU-minutes.
