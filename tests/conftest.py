@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -98,3 +99,60 @@ def sizes_writer(tmp_path, base):
 def write_sizes(tmp_path):
     """Writes the frozen K1 sizes with some keys changed and returns its path."""
     return sizes_writer(tmp_path, ROOT / "tests" / "cases" / "sizes" / "base.toml")
+
+
+# bench decks on behavioural stand-ins
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FRONT_END_STANDINS = ROOT / "tests" / "cases" / "frontend"
+
+
+def read_figures(text):
+    """every figure printed as name = number, as a list in the order printed"""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def printed_values(log, name):
+    return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)]
+
+
+def run_deck(folder, bench, cells=None, instances=None, params=None):
+    """Runs a bench on the stand-ins in tests/cases/frontend, or on the files given in cells, with
+    parameters added to instance lines and .param lines placed after the deck. Returns every
+    printed figure as a list, in the order printed, and the log."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    cells = cells or {}
+    text = (ROOT / "benches" / bench).read_text()
+
+    # the kit models are not needed by the stand-ins, so the .lib lines go
+    text = re.sub(r"(?m)^\.lib .*\n", "", text)
+    text = re.sub(r"(?m)^\.include \.\./netlist/(\w+)\.spice$",
+                  lambda match: f".include {cells.get(match.group(1), FRONT_END_STANDINS / (match.group(1) + '.spice'))}",
+                  text)
+    for instance, values in (instances or {}).items():
+        extra = " ".join(f"{name}={value}" for name, value in values.items())
+        text, count = re.subn(rf"(?m)^({instance} .*)$", rf"\1 {extra}", text)
+        assert count == 1, f"{bench} has no line for {instance}"
+
+    # signoff places its parameters after the deck, and the last .param wins
+    if params:
+        lines = "".join(f".param {name}={value}\n" for name, value in params.items())
+        text, count = re.subn(r"(?m)^\.end\s*\Z", lines + ".end\n", text)
+        assert count == 1, f"{bench} has no .end"
+
+    deck = folder / bench
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    return read_figures(result.stdout), result.stdout + result.stderr
+

@@ -1,41 +1,16 @@
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import ROOT, printed_values, run_deck
+
 STANDIN = ROOT / "tests" / "cases" / "offset" / "k1_standin.spice"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def run_bench(tmp_path, bench, include=STANDIN, **params):
-    # the kit models are not needed by the stand-in, so the .lib lines go
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    text = (ROOT / "benches" / bench).read_text()
-    text = re.sub(r"(?m)^\.lib .*\n", "", text)
-    text = re.sub(r"(?m)^\.include .*$", f".include {include}", text)
-    extra = " ".join(f"{name}={value}" for name, value in params.items())
-    text = re.sub(r"(?m)^(Xdut .*)$", rf"\1 {extra}", text)
-    deck = tmp_path / bench
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures, result.stdout + result.stderr
-
-
-def printed_values(log, name):
-    return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)]
+    """the K1 benches on a stand-in, with the last value printed under each name"""
+    figures, log = run_deck(tmp_path, bench, cells={"k1": include}, instances={"Xdut": params} if params else None)
+    return {name: values[-1] for name, values in figures.items()}, log
 
 
 @pytest.mark.parametrize("threshold, offset", [(50, 2.0), (50, -2.0), (45, 6.1), (55, -6.1)])

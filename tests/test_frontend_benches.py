@@ -1,20 +1,17 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
+from conftest import FRONT_END_STANDINS as STANDINS
+from conftest import ROOT, printed_values, read_figures, run_deck
 from sizer import equations, mismatch
 
-ROOT = Path(__file__).resolve().parent.parent
-STANDINS = ROOT / "tests" / "cases" / "frontend"
 K1_OFFSET = ROOT / "tests" / "cases" / "offset" / "k1_standin.spice"
 HEIGHTS = ROOT / "benches" / "pulse_heights.py"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ENVIRONMENT = dict(os.environ, PDK="ihp-sg13g2")
 
 EDGES_NS = (10, 25, 50, 100)
@@ -24,58 +21,12 @@ THRESHOLD = 0.05
 VOFF = 1.6
 
 
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        figures.setdefault(match.group(1), []).append(value)
-    return figures
-
-
-def run_deck(folder, bench, cells=None, instances=None, params=None):
-    """Runs a bench on the stand-ins in tests/cases/frontend, or on the files given in cells, with
-    parameters added to instance lines and .param lines placed after the deck. Returns every
-    printed figure as a list, in the order printed, and the log."""
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    cells = cells or {}
-    text = (ROOT / "benches" / bench).read_text()
-    text = re.sub(r"(?m)^\.lib .*\n", "", text)
-    text = re.sub(r"(?m)^\.include \.\./netlist/(\w+)\.spice$",
-                  lambda match: f".include {cells.get(match.group(1), STANDINS / (match.group(1) + '.spice'))}", text)
-    for instance, values in (instances or {}).items():
-        extra = " ".join(f"{name}={value}" for name, value in values.items())
-        text, count = re.subn(rf"(?m)^({instance} .*)$", rf"\1 {extra}", text)
-        assert count == 1, f"{bench} has no line for {instance}"
-
-    # signoff places its parameters after the deck, and the last .param wins
-    if params:
-        lines = "".join(f".param {name}={value}\n" for name, value in params.items())
-        text, count = re.subn(r"(?m)^\.end\s*\Z", lines + ".end\n", text)
-        assert count == 1, f"{bench} has no .end"
-
-    deck = folder / bench
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=120, env=ENVIRONMENT)
-    return read_figures(result.stdout), result.stdout + result.stderr
-
-
 def garble(folder, cell, old, new):
     text = (STANDINS / f"{cell}.spice").read_text()
     assert old in text
     path = folder / f"{cell}_garbled.spice"
     path.write_text(text.replace(old, new))
     return path
-
-
-def printed_values(log, name):
-    return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)]
 
 
 # bias mirror
