@@ -37,6 +37,14 @@ Vswap swap 0 0
 set num_threads=1
 save v(inp_a) v(inn_a) v(inp_b) v(inn_b) v(chf) v(voff) v(vdd)
 tran 0.1n 2.1u 0 0.5n
+
+* extremes of a transient that stopped early would miss the later steps
+let reached = time[length(time) - 1]
+if reached lt 2.1u
+  echo bus_step: the transient stopped at $&reached s
+  quit 1
+end
+
 let supply = v(vdd)[0]
 let highest = vecmax(v(inp_a))
 let lowest = vecmin(v(inp_a))

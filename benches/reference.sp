@@ -29,6 +29,11 @@ Vcanl canl 0 PWL(0 1.5 100n 1.5 111n 0.5 600n 0.5 611n 1.5)
 set num_threads=1
 save v(voff)
 tran 0.05n 1100n 0 0.2n
+let reached = time[length(time) - 1]
+if reached lt 1100n
+  echo reference: the transient stopped at $&reached s
+  quit 1
+end
 let rest = v(voff)[0]
 let error = v(voff) - rest
 let magnitude = abs(error)

@@ -423,3 +423,14 @@ def test_missing_or_garbled_cell_prints_nothing(tmp_path, bench, cell, old, new)
     path = tmp_path / "missing.spice" if old is None else garble(tmp_path, cell, old, new)
     figures, log = run_deck(tmp_path, bench, cells={cell: path})
     assert not figures, log
+
+
+# a transient that stops early leaves the later edges or steps out, so no figure is printed
+@pytest.mark.parametrize("bench, instances", [
+    ("reference.sp", {"Xreference": {"stop_at": "800n"}}),
+    ("bus_step.sp", {"Xk1_a": {"stop_at": "1300n"}}),
+])
+def test_stopped_transient_prints_nothing(tmp_path, bench, instances):
+    figures, log = run_deck(tmp_path, bench, instances=instances)
+    assert "the transient stopped at" in log, log
+    assert not figures, log
