@@ -23,8 +23,11 @@ tools:
 netlist: venv
 	$(PYTHON) -m sizer netlist
 
+# the kit's PCell library writes its preprocessed modules under a fixed name in the temporary
+# folder and deletes them after loading, so two layouts built at once (signoff builds its layout
+# faults side by side) can lose each other's file. Each build gets a temporary folder of its own
 layout: venv tools netlist
-	klayout -zz -r layout/k1.py
+	folder=$$(mktemp -d) && TMPDIR=$$folder klayout -zz -r layout/k1.py; status=$$?; rm -rf "$$folder"; exit $$status
 
 guard-ring: venv
 	$(PYTHON) layout/checks/guard_ring.py build/gds/k1.gds --cell k1 --pair k1_pair
