@@ -7,7 +7,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all venv tools netlist layout guard-ring lvs-kit op-check signoff test clean \
-	gmid predict optimise compare compare-offset compare-optimised mc-full followers-study
+	gmid predict optimise compare compare-offset compare-optimised mc-full followers-study \
+	polarity-study
 
 all: signoff
 
@@ -93,6 +94,21 @@ followers-study: venv netlist
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim signoff/followers_study.toml pulse --schematic --corner $$corner \
 			--out build/study/followers_$$corner -j 1 || exit 1; \
+	done
+
+# outside CI: K1 alone behind ideal differentiators at five corners, then the pulse bench with
+# K1's bias consumers held ideally and with an ideal voff
+polarity-study: venv netlist
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		signoff sim signoff/polarity_study.toml k1_polarity --schematic --corner $$corner \
+			--out build/study/polarity_k1_$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) benches/study/ideal_bias.py netlist/k1.spice build/study/k1_ideal_bias.spice
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/polarity_study.toml pulse --schematic --corner $$corner -D k1=build/study/k1_ideal_bias.spice \
+			--out build/study/polarity_ideal_bias_$$corner -j 1 || exit 1; \
+		signoff sim signoff/polarity_study.toml pulse --schematic --corner $$corner \
+			-D reference=benches/study/reference_ideal.spice --out build/study/polarity_ideal_voff_$$corner -j 1 || exit 1; \
 	done
 
 # pytest exits 5 when it collected no test

@@ -1,15 +1,17 @@
 Design review
 =============
 
-The findings of the plan review (R1 to R15), the cases of the second review (D1 to D3) and the
-findings of the review after K1 (R16 to R20) are tracked here. Each row gives the failing case, its
+The findings of the plan review (R1 to R15), the cases of the second review (D1 to D3), the
+findings of the review after K1 (R16 to R20) and those of the review after the front end (R21 to
+R25) are tracked here. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. Where that test or run belongs to a block
 that is not built yet, the step of the plan that will bring it is named, and the item stays in
 signoff/pending until then.
 
-The steps are those of the plan: 1 K1, 2 sizing library, 3 front end, 4 back end and timed loop run,
-5 detector layout, 6 sequencer and trim algorithm, 7 driver, loop and lock point, 8 emission,
-power-down, model and datasheet.
+The steps are those of the plan: 1 K1, 2 sizing library, 3 front end, 4 K1 revision, 5 charge
+circuit and K2, 6 delay latch and detector schematic, 7 driver and timed loop run, 8 sequencer and
+trim algorithm, 9 loop, lock point and emission testbenches, 10 detector layout, 11 power-down,
+views and datasheet.
 
 Findings of the plan review
 ---------------------------
@@ -29,37 +31,37 @@ Findings of the plan review
        earlier.
      - high
      - The delay counters take the complement of htd.
-     - Step 6: Icarus test that one decision shrinks a gap of either sign for slew and delay and
-       both transition types. Step 7: loop_error at all seven corners. Not built yet.
+     - Step 8: Icarus test that one decision shrinks a gap of either sign for slew and delay and
+       both transition types. Step 9: loop_error at all seven corners. Not built yet.
    * - R2
      - Unequal dominant swings move the lock point, since a pulse width at a fixed threshold
        measures slope. At sf 1.030 V against 0.986 V gives 1.6 trim steps of error.
      - high
      - The driver holds the swings within 1% at every corner. The sensitivity (0.28 ns per 1%) is
        in the budget and will be in the datasheet.
-     - Step 4: risetime case with 5% unequal swings (swing_sensitivity row). Step 7: the loop
+     - Step 6: risetime case with 5% unequal swings (swing_sensitivity row). Step 9: the loop
        bench prints the swing mismatch. Not built yet.
    * - R3
      - dir and swap switched after the bus edge had begun, because TX reaches the sequencer 50 to
        75 ns late, so htd was decided by the selector skew.
      - medium
      - dir and swap are set in the idle slot before the transition.
-     - Step 6: sequencer test that dir and swap never change within 900 ns after a TX edge.
-       Step 7: loop bench with TX asynchronous to the sequencer clock. Not built yet.
+     - Step 8: sequencer test that dir and swap never change within 900 ns after a TX edge.
+       Step 9: loop bench with TX asynchronous to the sequencer clock. Not built yet.
    * - R4
      - Charge left on the capacitors after reset or pd sends the first slew decision the wrong way
        (0.1 V equals 6.4 ns of rise time).
      - medium
      - Both pairs are cleared at reset and at pd release, and the pair bookkeeping restarts with
        swap 0.
-     - Steps 6 and 7: sequencer test of clear after pd, loop bench started with charged
+     - Steps 8 and 9: sequencer test of clear after pd, loop bench started with charged
        capacitors. Not built yet.
    * - R5
      - The emission comparison included the acquisition, where the 16-code first step makes the
        trimmed spectrum worse.
      - medium
      - FFT over transitions 33 to 48 of a 48-transition run, least difference over 1 to 300 MHz.
-     - Step 8: emission bench and a hand check of the FFT of a trapezoid pair. Not built yet.
+     - Step 9: emission bench and a hand check of the FFT of a trapezoid pair. Not built yet.
    * - R6
      - The filter tau sensitivity was four times too low (0.64 ns per 1% of tau at 50 ns edges).
        A 16 kOhm rppd at w 1 um matches to 0.32% and alone gives 0.21 ns.
@@ -69,14 +71,14 @@ Findings of the plan review
        0.95 ns at 10 ns) against ngspice transients within 2%, and the rppd pair mismatch from the
        kit (0.32% at w 1 um, 0.097% at w 3 um). The differentiator's rppd is drawn at w 3 um,
        184.985 um long, derived by sizer from tau and C (netlist/differentiator.spice,
-       doc/frontend.rst). Step 7: lock point rows under mismatch. Not built yet.
+       doc/frontend.rst). Step 9: lock point rows under mismatch. Not built yet.
    * - R7
      - One loop run takes far more than the planned CPU time (170 s for 300 devices over 32 us),
        so CI could not end within 60 minutes on two cores.
      - high
      - A loop run is timed on the detector schematic before the loop bench is built, and CI is
-       held to 105 CPU-minutes.
-     - Step 4: timed loop run. The CI wall time of this step is in the closing note of each
+       held to 105 CPU-minutes, 160 since finding R21.
+     - Step 7: timed loop run. The CI wall time of this step is in the closing note of each
        landing.
    * - R8
      - Twenty samples cannot show 95% yield, and a 30-sample sigma reads up to 1.28 times low at
@@ -86,13 +88,13 @@ Findings of the plan review
        mc-full reports the Clopper-Pearson bound from 200 samples.
      - Step 1: the K1 sizing (predicted 1.30 mV) and the k1_offset_sigma and k1_offset_3sigma
        rows at four corners with 30 samples each (CI run of commit 3379ea5, 1.31 to 1.36 mV).
-       Step 7: mc-full and tests of the bound at 4 and 5 failures of 200. Not built yet.
+       Step 9: mc-full and tests of the bound at 4 and 5 failures of 200. Not built yet.
    * - R9
      - The swap cancels only the difference of the two K1 thresholds. Their common part moves the
        lock point where the CANH and CANL edges differ in shape (+-5 mV gives +-0.39 ns).
      - medium
      - The threshold is held to 50 mV +- 10%.
-     - Step 1: k1_threshold row at four corners (signoff run, stretch). Step 7: lock point rows at
+     - Step 1: k1_threshold row at four corners (signoff run, stretch). Step 9: lock point rows at
        sf and fs. Not built yet.
    * - R10
      - The trim search does not always end in the one-step dither (25 to 32% of searches end with
@@ -100,7 +102,7 @@ Findings of the plan review
      - medium
      - error_steps is taken on two frozen transitions after the 32nd, and the step doubles after
        four decisions of one sign.
-     - Steps 6 and 7: Icarus test of the end state for the native mismatch at every corner, and
+     - Steps 8 and 9: Icarus test of the end state for the native mismatch at every corner, and
        loop_error. Not built yet.
    * - R11
      - Two threshold voltages from two mirror outputs differ by 2% sigma, which gives 0.57 ns of
@@ -109,28 +111,28 @@ Findings of the plan review
      - Each K1 carries its own designed threshold, an offset current in one first-stage load, and
        compares its filter node with voff directly.
      - Step 1: offset bench in both polarities and both threshold states, and the k1_threshold row
-       (signoff run). Step 7: lock point rows. Not built yet.
+       (signoff run). Step 9: lock point rows. Not built yet.
    * - R12
      - Edges that the node does not make alone (acknowledge slot, lost arbitration, idle bus) are
        measured as its own.
      - high
      - enable input from the protocol controller, seen output, pairs within 20 us, otherwise both
        updates skipped and the pair cleared.
-     - Step 6: sequencer tests for a missing edge, a disabled measurement and a late second
-       measurement. Step 7: loop bench with a stuck bus. Not built yet.
+     - Step 8: sequencer tests for a missing edge, a disabled measurement and a late second
+       measurement. Step 9: loop bench with a stuck bus. Not built yet.
    * - R13
      - 12 uA into 1 pF accumulates 2.70 V at 100 ns edges, past the headroom of the cascoded
        source at ss and -40 C.
      - medium
      - 6 uA per 1 pF, so a pair ends at 1.35 V.
-     - Step 4: capacitor_slope row at 100 ns edges and ss_cold. Step 2: sizer compare of the
+     - Step 6: capacitor_slope row at 100 ns edges and ss_cold. Step 5: sizer compare of the
        slope within 20%. Not built yet.
    * - R14
      - loop_yield had no Monte Carlo at ss_cold, and sf and fs only a nominal run.
      - medium
      - loop_yield at tt, ss_cold and ff_hot, loop_error at all seven corners, lock point under
        mismatch at tt, sf and fs.
-     - Step 7: loop_yield, loop_error and lock point rows. Not built yet.
+     - Step 9: loop_yield, loop_error and lock point rows. Not built yet.
    * - R15
      - The power-down current counted the 10 uA reference, because pd pulled the iref diode gate
        to vss while the reference still flowed.
@@ -138,8 +140,8 @@ Findings of the plan review
      - The reference outside the block is switched off by pd, so the pin carries no current. K1
        pulls its ibias pin and its mirror gates to vss under pd, which is only correct with that
        reference switched off.
-     - Step 8: supply bench checks the iref current under pd, powerdown_current row. Not built
-       yet.
+     - Step 6: supply bench checks the iref current under pd on the detector schematic. Step 10:
+       powerdown_current row on the extracted detector. Not built yet.
 
 Cases of the second review
 --------------------------
@@ -175,7 +177,7 @@ Cases of the second review
      - The two fired latches are reset before every edge, once dir and swap have settled, by a
        signal separate from clear. The sequencer checks seen after each measurement and drops the
        pair where either fails.
-     - Steps 4 and 6: the delay latch and the sequencer carry this rule, with an Icarus test of a
+     - Steps 6 and 8: the delay latch and the sequencer carry this rule, with an Icarus test of a
        missing pulse after a measurement that fired both paths. Not built yet.
    * - D3
      - The K1 threshold is an offset current over the gm of the input pair. The case expected a

@@ -187,10 +187,22 @@ Pulses
 ------
 
 The pulse bench drives both lines with ramps of 1 V in 10, 25, 50 and 100 ns through the four slots
-above, with both K1 and the whole front end. The transient uses reltol 1e-4 and steps of at most
-1 ns. In runs by hand during this issue with the K1 schematic, its width differences agreed within
-0.01 ns at tt with a run of 0.1 ns steps (3.8 CPU-minutes against 34 s), and within 0.02 ns at
-ss_cold with a run of 0.2 ns steps. benches/pulse_heights.py
+above, with both K1 and the whole front end. Slots 16 to 23 repeat a dominant and a recessive slot
+with edges 1 ns slower (11, 26, 51 and 101 ns), with swap low for 11 and 51 ns and high for 26 and
+101 ns. Each slower slot is held against the base slot of the same kind, which gives every path a
+width slope for each polarity (pulse.width_slope_N_ns_per_ns, in the order path A positive, path A
+negative, path B positive, path B negative). The slope of a path is taken from one line only, so a
+mismatch between the two filters can bias it. pulse.risetime_error_N_ns is each width difference
+divided by the mean slope of the two polarities of its path, with the sign of the difference.
+pulse.lead_diff_N_ns is the rising K1 output of the path that measures CANH minus that of the path
+that measures CANL, one for each base slot.
+
+The transient uses reltol 5e-5 and steps of at most 1 ns. At tt and ff_hot, with the revised K1
+schematic, its width differences, rise-time errors and lead differences agree within 0.011 ns with
+a run at reltol 1e-5 and 0.1 ns steps (runs by hand during the K1 revision, signoff sim run.sp with
+the settings edited), where reltol 1e-4 was 0.032 ns off in the rise-time error of 10 ns edges at
+ff_hot. ss_cold was not compared. With the K1 schematic a run takes about 43 CPU-seconds, against 26
+to 28 for the 16 base slots alone. benches/pulse_heights.py
 compares the heights with the exact ramp response of the sizing library (equations.ramp_peak) at
 the corner's rppd and cap_cmim values, read from the kit.
 
@@ -240,67 +252,204 @@ within 0.4% of the equation. The widths at K1's output are longer than the loade
 0.52 to 0.57 ns per ns of edge (pulse.slope_ns_per_ns) against 0.672 from the unloaded equation and
 0.647 from the loaded one.
 
+Every K1 sees a positive pulse on inp and a negative pulse on inn, whatever the path and the swap,
+so a difference between its responses to the two polarities appears as a CANH minus CANL width
+difference through one path whose sign changes with the transition type. The table gives, for each
+edge, the width difference, the rise-time error that it makes and the lead difference, in ns, each
+as positive minus negative pulse (a positive figure means that the positive pulse is wider or, for
+the lead, later) and the largest in size of the four values of the bench. Before is the K1 of commit
+5edd839, after is the revised K1 of doc/k1.rst. The schematic rows and the extracted rows before
+come from ``signoff sim signoff/polarity_study.toml pulse --schematic --corner C -D k1=FILE`` (with
+``--at vdd=3.0`` for ff_hot at 3.0 V), with FILE the schematic of each K1 or the netlist that
+signoff's extraction gave for the layout of commit 5edd839. The extracted rows after are those of
+the sign-off run of the revision, run in this session before the commit of the design.
+
 .. list-table::
    :header-rows: 1
 
-   * - Largest CANH - CANL width difference through one path
+   * - Corner
+     - K1
      - 10 ns
      - 25 ns
      - 50 ns
      - 100 ns
    * - tt
-     - 0.27 ns
-     - 0.07 ns
-     - 0.03 ns
-     - 0.08 ns
+     - before, schematic
+     - -0.01 / -0.03 / -0.07
+     - -0.06 / -0.12 / -0.05
+     - -0.06 / -0.10 / -0.04
+     - +0.01 / +0.01 / -0.02
+   * - tt
+     - before, extracted
+     - +0.26 / +0.71 / -0.36
+     - +0.08 / +0.16 / -0.20
+     - +0.04 / +0.07 / -0.13
+     - +0.07 / +0.11 / -0.09
+   * - tt
+     - after, schematic
+     - -0.11 / -0.29 / -0.03
+     - -0.13 / -0.27 / -0.03
+     - -0.09 / -0.16 / -0.03
+     - +0.01 / +0.02 / -0.03
+   * - tt
+     - after, extracted
+     - -0.10 / -0.27 / -0.10
+     - -0.16 / -0.35 / -0.06
+     - -0.14 / -0.25 / -0.05
+     - -0.02 / -0.03 / -0.05
    * - ss_cold
-     - 0.06 ns
-     - 0.12 ns
-     - 0.17 ns
-     - 0.06 ns
+     - before, schematic
+     - -0.20 / -0.55 / +0.13
+     - -0.23 / -0.50 / +0.12
+     - -0.24 / -0.43 / +0.11
+     - -0.11 / -0.17 / +0.13
+   * - ss_cold
+     - before, extracted
+     - +0.06 / +0.16 / -0.14
+     - -0.13 / -0.28 / -0.01
+     - -0.17 / -0.31 / +0.03
+     - -0.07 / -0.10 / +0.07
+   * - ss_cold
+     - after, schematic
+     - -0.28 / -0.75 / +0.15
+     - -0.30 / -0.62 / +0.13
+     - -0.27 / -0.49 / +0.12
+     - -0.10 / -0.15 / +0.11
+   * - ss_cold
+     - after, extracted
+     - -0.28 / -0.80 / +0.09
+     - -0.35 / -0.76 / +0.11
+     - -0.34 / -0.62 / +0.10
+     - -0.15 / -0.24 / +0.10
    * - ss_hot
-     - 0.33 ns
-     - 0.18 ns
-     - 0.15 ns
-     - 0.16 ns
+     - before, schematic
+     - +0.05 / +0.15 / -0.03
+     - +0.03 / +0.06 / -0.01
+     - +0.05 / +0.10 / -0.01
+     - +0.08 / +0.13 / +0.01
+   * - ss_hot
+     - before, extracted
+     - +0.33 / +1.00 / -0.31
+     - +0.18 / +0.41 / -0.17
+     - +0.15 / +0.29 / -0.11
+     - +0.16 / +0.26 / -0.07
+   * - ss_hot
+     - after, schematic
+     - -0.05 / -0.15 / +0.03
+     - -0.04 / -0.10 / +0.01
+     - +0.01 / +0.02 / +0.00
+     - +0.09 / +0.14 / -0.01
+   * - ss_hot
+     - after, extracted
+     - -0.03 / -0.09 / -0.04
+     - -0.06 / -0.14 / -0.01
+     - -0.01 / -0.03 / -0.02
+     - +0.07 / +0.12 / -0.03
    * - ff_cold
-     - 0.33 ns
-     - 0.14 ns
-     - 0.09 ns
-     - 0.10 ns
+     - before, schematic
+     - +0.08 / +0.20 / -0.08
+     - +0.02 / +0.04 / -0.06
+     - +0.01 / +0.03 / -0.04
+     - +0.04 / +0.06 / -0.04
+   * - ff_cold
+     - before, extracted
+     - +0.33 / +0.88 / -0.38
+     - +0.13 / +0.28 / -0.21
+     - +0.09 / +0.16 / -0.14
+     - +0.10 / +0.15 / -0.10
+   * - ff_cold
+     - after, schematic
+     - -0.03 / -0.08 / -0.05
+     - -0.07 / -0.13 / -0.04
+     - -0.03 / -0.05 / -0.04
+     - +0.05 / +0.07 / -0.05
+   * - ff_cold
+     - after, extracted
+     - -0.02 / -0.06 / -0.12
+     - -0.10 / -0.21 / -0.07
+     - -0.07 / -0.13 / -0.06
+     - +0.04 / +0.05 / -0.07
    * - ff_hot
-     - 0.54 ns
-     - 0.38 ns
-     - 0.34 ns
-     - 0.36 ns
+     - before, schematic
+     - +0.28 / +0.73 / -0.17
+     - +0.24 / +0.51 / -0.13
+     - +0.25 / +0.45 / -0.13
+     - +0.25 / +0.39 / -0.14
+   * - ff_hot
+     - before, extracted
+     - +0.53 / +1.51 / -0.47
+     - +0.38 / +0.84 / -0.31
+     - +0.34 / +0.63 / -0.24
+     - +0.37 / +0.61 / -0.25
+   * - ff_hot
+     - after, schematic
+     - +0.15 / +0.39 / -0.10
+     - +0.15 / +0.31 / -0.09
+     - +0.20 / +0.35 / -0.11
+     - +0.25 / +0.38 / -0.15
+   * - ff_hot
+     - after, extracted
+     - +0.20 / +0.56 / -0.17
+     - +0.16 / +0.34 / -0.13
+     - +0.20 / +0.36 / -0.14
+     - +0.28 / +0.46 / -0.19
+   * - ff_hot, 3.0 V
+     - before, schematic
+     - +0.24 / +0.63 / -0.15
+     - +0.21 / +0.44 / -0.12
+     - +0.23 / +0.40 / -0.11
+     - +0.23 / +0.36 / -0.13
+   * - ff_hot, 3.0 V
+     - before, extracted
+     - +0.48 / +1.36 / -0.43
+     - +0.34 / +0.74 / -0.28
+     - +0.32 / +0.58 / -0.22
+     - +0.34 / +0.55 / -0.23
+   * - ff_hot, 3.0 V
+     - after, schematic
+     - +0.12 / +0.32 / -0.08
+     - +0.12 / +0.26 / -0.08
+     - +0.17 / +0.31 / -0.10
+     - +0.24 / +0.36 / -0.14
+   * - ff_hot, 3.0 V
+     - after, extracted
+     - +0.17 / +0.48 / -0.15
+     - +0.14 / +0.30 / -0.12
+     - +0.18 / +0.33 / -0.12
+     - +0.27 / +0.43 / -0.18
 
-The difference changes sign with the transition type, as a polarity effect must. The positive pulse
-is the wider one at every corner for 10 ns edges and at tt, ss_hot, ff_cold and ff_hot for all edges,
-and the narrower one at ss_cold for 25 to 100 ns edges. It exceeds the 0.2 ns of the error budget at 10 ns
-edges at tt, ss_hot, ff_cold and ff_hot and at every edge at ff_hot, so the pulse_width_difference
-rows are listed misses. Two effects of opposite sign meet here. The input charge of finding R16
-widens the negative pulse, and K1's own response widens the positive one, because a positive pulse
-on inp lifts the tail node of the input pair while a negative pulse on inn leaves it where it was.
-The R16 estimate of 1.6 ns at 50 ns edges is not seen: the net difference is 0.03 to 0.34 ns.
+
+The revision halves the worst case: the largest rise-time error on the extracted K1 falls from 1.51
+ns (ff_hot, 10 ns edges) to 0.80 ns (ss_cold, 10 ns edges), and the largest lead difference from
+0.47 ns to 0.19 ns. At 50 ns edges the lead difference is 0.02 to 0.06 ns at tt, ss_hot and ff_cold,
+but 0.104 ns at ss_cold (the positive pulse later) and 0.135 ns at ff_hot (earlier), 0.12 ns at
+ff_hot and 3.0 V. The width difference stays above 0.08 ns at most
+corners and edges, largest at ss_cold (0.35 ns at 25 ns edges) and ff_hot (0.28 ns at 100 ns
+edges), and it grew at ss_cold, where the old coupling of t1 into ibias had offset part of the
+input charge. These are listed misses of the pulse_width_difference and pulse_lead_difference rows.
+doc/k1.rst (section Response to pulse polarity) gives the three mechanisms behind the figures and
+what each contributes.
 
 Followers were not added. ``make followers-study`` runs the pulse bench with the filter nodes
 buffered by ideal unity amplifiers and ideal selector switches around the K1 schematic
 (signoff/followers_study.toml, benches/study), which is the least that matched followers after the
 selectors could leave. The difference then rises to 0.41, 0.37, 0.33 and 0.23 ns at tt, 0.49, 0.44,
 0.39 and 0.23 ns at ss_cold and 0.52, 0.48, 0.45 and 0.38 ns at ff_hot for 10, 25, 50 and 100 ns
-edges (run of this issue), because the loading effect no longer offsets K1's own. Followers also
+edges (run of the front-end issue, K1 of commit 5edd839), because the loading effect no longer
+offsets K1's own. Followers also
 shift the K1 inputs by a gate-source voltage of about 1 V. With nmos followers the inputs sit near
 0.55 V, where the offset deck finds no trip point at ss_cold (signoff sim of the offset bench at voff
 0.55 V). With pmos followers they sit near 2.55 V, where K1 still trips (52.1 mV at ss_cold, at voff
-2.55 V), but a 10 ns pulse would reach above vdd and clip in the follower's current source. The
-polarity error belongs to K1's response, and the back end (step 4) must take it into its
-risetime_error budget or remove it in K1. At the width slope of 0.56 ns per ns, 0.54 ns of width
-difference is about 1 ns of rise time, more than one trim step.
+2.55 V), but a 10 ns pulse would reach above vdd and clip in the follower's current source. What is left of the polarity error after the K1 revision belongs to K1's input charge and to the
+shared voff node (doc/k1.rst), and step 6 must take it into its risetime_error budget or remove it.
+The bench now prints the rise-time error that each width difference makes, up to 0.80 ns on the
+extracted K1 at 10 ns edges, more than the trim step of 0.78 ns.
 
 pulse.delay_N_ns is the time from the end of the edge to the falling K1 output, the largest over
-both paths. It is 41.6 to 97.2 ns over the corners, the largest for 10 ns edges at ss_hot. A 100 ns
-edge that starts 60 ns after TX ends its pulse 160 + 67.5 = 227.5 ns after TX at worst (ss_hot), inside
-the 250 ns slot of the sequence.
+both paths. On the revised K1 it is 41.1 to 97.0 ns over the corners (41.6 to 97.2 ns before), the
+largest for 10 ns edges at ss_hot. A 100 ns edge that starts 60 ns after TX ends its pulse 160 + 67.4
+= 227.4 ns after TX at worst (ss_hot), inside the 250 ns slot of the sequence (sign-off run of the
+revision).
 
 Line capacitance
 ----------------
@@ -329,18 +478,19 @@ K1 common mode
 
 The k1_common_mode bench is the offset deck (benches/offset.sp) run at voff of 1.38 and 1.79 V,
 outside the 1.411 to 1.756 V that the reference gives over the corners, and at iref of 9.5 and
-10.5 uA, the port's tolerance (finding R20). The threshold stays within 46.1 to 53.8 mV over the
-five corners and the four combinations, inside the 45 to 55 mV band, and the nominal offset is 0.00 to
-0.17 mV.
+10.5 uA, the port's tolerance (finding R20). On the revised K1 the threshold stays within 46.0 to
+53.7 mV over the five corners and the four combinations, inside the 45 to 55 mV band, and the nominal
+offset is 0.00 to 0.17 mV (sign-off run of the revision).
 
 Area
 ----
 
-The drawn K1 is 93.26 um by 100.83 um (9,403 um2, make layout). The front end is drawn with the
-plan's budget: the two cap_cmim of the differentiators are 1,328 um2 of plate (budget 1,400), the
-two rppd 1,110 um2 of body (budget 1,100) and the voff cap_cmim 1,329 um2 (budget 1,400). With two
-drawn K1 (18,806 um2) and the budget of the rest (19,000 um2), the detector sums to 37,806 um2 against
-the 30,000 um2 limit (finding R17). K1 must still come down to 4,000 um2.
+The drawn K1 is 62.15 um by 59.20 um (3,679.3 um2, make layout), within the 4,000 um2 that the plan
+allows each K1. The front end is sized to the plan's budget: the two cap_cmim of the differentiators
+are 1,328 um2 of plate (budget 1,400), the two rppd 1,110 um2 of body (budget 1,100) and the voff
+cap_cmim 1,329 um2 (budget 1,400). With two drawn K1 (7,358.6 um2) and the plan's budget for the rest
+(19,000 um2), the detector sums to 26,358.6 um2 against the 30,000 um2 limit (finding R17), against
+37,806 um2 with the K1 of commit 5edd839.
 
 CPU time
 --------

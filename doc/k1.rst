@@ -38,8 +38,17 @@ point, with the decks of tests/test_k1_operating_point.py), which costs output r
 accuracy. XMNP1 and XMNP2 pull the same current through the pmos pair XMPB and XMPC with XRP, which
 sets vbp and vcp for the folded stage.
 
+XMCD is an sg13_hv_nmos of 100 um2 (about 0.41 pF at tt) from ibias to vss. It holds ibias still
+against the tail node t1 and the output node o2, which both couple into it (section Response to
+pulse polarity). The cascode gates, and through XMBC and XMNP2 every current of K1, then see a
+fifth of the excursion that they saw without it. Every device whose gate can see the full supply
+(the flip switches and inverter, the output inverters and the power-down devices) has the gate
+length at which the SG13G2 Process Specification (sections 2.4 and 2.5) rates the HV MOS for 3.3 V,
+0.6 um for nmos and 0.5 um for pmos. The analog devices are 1 um long or longer.
+
 pd asserted pulls vbn and ibias to vss and vbp and vcp to vdd, so every current stops, and holds o2
-low, so out is low. The reference that feeds ibias must be switched off by the same pd, because the
+low, so out is low. XMCD must be charged by the 10 uA of the reference when pd is released, which
+takes about 50 ns at tt before K1 is biased. The reference that feeds ibias must be switched off by the same pd, because the
 pin is held at vss.
 
 Ports
@@ -122,6 +131,22 @@ The sizes are kept in design/sizes.toml, and netlist/k1.spice is generated from 
      - nmos
      - 4 / 1
      - mirror cascodes
+   * - XMCD
+     - nmos
+     - 2 x 2 fingers of 5 / 5
+     - decoupling of ibias
+   * - XMS1, XMS2, XMFN
+     - nmos
+     - 1 / 0.6, 0.6 / 0.6
+     - flip switches and inverter
+   * - XMO1N, XMO1P
+     - nmos, pmos
+     - 0.8 / 0.6, 1.2 / 0.5
+     - first output inverter
+   * - XMO2N, XMO2P
+     - nmos, pmos
+     - 2.7 / 0.6, 4.4 / 0.5
+     - second output inverter
 
 Current
 -------
@@ -139,19 +164,51 @@ Layout
 
 The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, ptap1,
 ntap1), with every size read from design/sizes.toml and every net from netlist/k1.spice. The cell is
-93.26 um x 100.83 um (9,403 um2), as make layout prints it. The wider folded sources made it 6.7 um
-wider than the first layout (86.6 um x 100.8 um), which takes it further from the 4,000 um2 that
-each K1 must reach before the detector is laid out.
+62.15 um x 59.20 um (3,679.3 um2), as make layout prints it, against 93.26 um x 100.83 um (9,403
+um2) before this revision and the 4,000 um2 that each K1 must reach before the detector is laid out.
+The rows, the channel router and the PCell, tap, ring and resistor helpers are in layout/common.py,
+which the later cells share. layout/k1.py holds K1's floorplan, its pair cell and its net order.
 
-The lower row holds the input pair in its own cell, k1_pair, and 14 nmos devices. The pair is a row
-of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the dummies, whose terminals
-are all tied to vss. A closed ring of four ptap1 PCells surrounds the pair, and
-layout/checks/guard_ring.py proves that the ring's diffusion encloses every gate of k1_pair. The
-upper row is mirrored and holds the four resistors, 12 pmos devices in one n-well with an ntap1
-strip, and 10 nmos devices. Between the rows runs a channel with one Metal3 track a net. Metal2
-straps rise from the lower row and Metal4 straps descend from the upper row, so the two never meet.
-The tracks are ordered so that every moving net (x1, x2, f1, f2, o2, o3) lies between two quiet
-ones.
+.. list-table::
+   :header-rows: 1
+
+   * - Row, from the bottom
+     - Devices
+   * - input
+     - k1_pair in its ring, the tail XM3 and XM4, the second-stage pair and tail XM5 to XM8
+   * - folded
+     - the pmos devices in one n-well with its ntap1 column, then the mirror XM13 to XM16
+   * - bias
+     - XMCD, the bias cell, XMOS, the flip switches, the power-down devices and the output nmos
+   * - loads
+     - XR1 and XR2, lying along the row
+   * - references
+     - XRC and XRP
+
+The pair is a row of six 10 um x 4 um units, D A B B A D, where A is XM1, B is XM2 and D the
+dummies, whose terminals are all tied to vss. The right half is the mirror image of the left, so x1
+and x2 meet the same neighbours inside the pair. A closed ring of four ptap1 PCells surrounds the
+pair, and layout/checks/guard_ring.py proves that the ring's diffusion encloses every gate of
+k1_pair. A channel runs above each row, with Metal3 tracks along it, Metal2 straps from the row below
+and Metal4 straps from the row above. Metal5 risers join the tracks of a net that uses more than one
+channel. The router places the tracks in a fixed net order and enforces three rules, and the build
+stops when one cannot be kept:
+
+- t1 uses only the channel above the input row, and ibias never enters that channel, so the two
+  never run side by side or cross. XM3's gate leaves downwards and its drain upwards.
+- A moving net (x1, x2, f1, f2, o2, o3, out, t1, inp, inn) never lies on the track next to a bias
+  net (ibias, vbn, vbp, vcp), nor x1 next to x2, f1 next to f2 or inp next to inn.
+- o2, the high-impedance output of the folded stage, keeps a track away from o3, out, x1, x2, f1, f2
+  and m1, and o3 and out keep a track away from x1 and x2.
+
+The first layout coupled 7.26 fF of wiring between t1 and ibias, and the extracted netlist of this
+layout has 0.14 fF between them (signoff's extraction in the sign-off run below). The third rule
+came from the first draw of this layout, in which o2 and o3 ran on adjacent tracks and risers and
+coupled 14.5 fF. That capacitance bridges the first output inverter, and the extracted delay rose
+from 26.7 ns to 35.8 ns at tt. With the rule it is 2.7 fF, and the delay is below that of the
+earlier layout (section Delay). x1 carries more wiring than x2 (38.5 fF against 28.3 fF, mostly to
+vss), because its track runs the whole width of the channel. Both K1 cells are drawn alike, and the
+wiring does not depend on the polarity of the pulse.
 
 The schematic carries the substrate and the n-well as nets of their own, sub and nwell, tied to vss
 and vdd through ptap1 and ntap1 devices whose w and l match the drawn taps. The kit's KLayout LVS
@@ -227,8 +284,8 @@ it. With XM5 and XM6 at 6 / 2, XM9 and XM10 at 4 / 2 and XM13 and XM14 at 4 / 4 
 gave 1.40 mV, a 100-sample schematic run at tt read 1.50 mV, and the extracted layout read 1.67 to
 1.81 mV over the four corners with mean +- 3 sigma reaching 5.89 mV against the limit of 6.0 mV (CI
 run of commit 22609c2). With the 10 uA folded sources of commit c3de18d the 100-sample schematic run
-at tt read 1.34 mV. With the present sizes it reads 1.37 mV (``signoff sim signoff/detector.toml
-offset --schematic --corner tt --samples 100``, run in this session), 5% above the prediction.
+at tt read 1.34 mV. With the sizes of commit 3379ea5 it read 1.37 mV (``signoff sim signoff/detector.toml
+offset --schematic --corner tt --samples 100``, run on that commit), 5% above the prediction.
 
 Threshold
 ---------
@@ -298,7 +355,7 @@ mV from the mirror of a trip point at 55 mV is found and one 15.3 mV away is not
 transition is located to within half of the 20 uV step, and a sweep that fails at inp = 1.75 V, past
 the trip point, leaves no figure. On the same circuit the earlier bench and this one agree to 0.01
 mV in vos_mv and threshold_mv at the nominal corners tt, ss_hot, ff_cold and ss_cold, schematic and
-extracted (the nominal run.sp of each corner, run in this session with either bench).
+extracted (the nominal run.sp of each corner, run with either bench on the K1 of commit 3379ea5).
 
 Most of the time of a run goes into restarts, not into sweep points. Whenever out or flipb changes
 state between two points, or a point lands within a few uV of a trip point, the plain Newton step
@@ -314,8 +371,8 @@ five times, the configurations interleaved, in one session on this project's 8-c
 
    * - Netlist and corner
      - Before: bench and K1 of commit c3de18d
-     - Earlier bench, present K1
-     - After: present bench and K1
+     - Earlier bench, K1 of commit 3379ea5
+     - After: bench and K1 of commit 3379ea5
    * - extracted, tt
      - 6.43 s (11,258 iterations)
      - 5.81 s (10,453)
@@ -340,7 +397,7 @@ CPU-seconds that the plan allows. Three arrangements were tried on eight extract
 a K1 that already had the 15 uA sources but the narrow cascodes: four levels of windows with all
 four windows in every sweep (5,216 iterations a run), three levels with all four windows in every
 sweep (5,487), and the present three levels with the coarse sweep on the inp windows alone (4,783).
-On the present K1, gmin steps of 3 in place of 10 (option gminfactor) took the present bench from
+On the K1 of commit 3379ea5, gmin steps of 3 in place of 10 (option gminfactor) took the present bench from
 5,868 to 5,140 iterations a run (nine samples each at tt and ss_cold, extracted) with the same
 figures, but in the seed runs below sample 14 of seed 101 at ff_cold (schematic) then gave no value:
 at a point of the last sweep near its trip point, gmin stepping, source stepping and the transient
@@ -382,10 +439,11 @@ sits 65 mV below saturation at tt (same decks). ``make op-check`` runs these tes
 folded_source_starved of the sign-off run puts XM9 and XM10 back at 8 / 4, where the first of them
 must fail.
 
-The earlier bench on the present K1 gives a value in 30 of 30 samples at ss_cold with the sign-off
+The earlier bench on the K1 of commit 3379ea5 gave a value in 30 of 30 samples at ss_cold with the sign-off
 seed, and none of its runs reaches the transient fallback (``signoff sim signoff/detector.toml
 offset --schematic --corner ss_cold --samples 30`` with benches/offset.sp of commit c3de18d), so
-the failure came from the circuit and not from the bench. The present bench also gives 30 of 30 on
+the failure came from the circuit and not from the bench. The offset bench of commit 3379ea5, which is
+the present one, also gave 30 of 30 on
 the K1 of commit c3de18d, because its points miss the ones that failed, which is why the operating
 point test and not the sample count guards the fix. tests/test_offset_convergence.py runs the
 present bench on the schematic at ss_cold with the sign-off seed and requires a value from every
@@ -394,10 +452,10 @@ sample and no fallback note, and .ci/run fails when the sign-off output has that
 Measured figures
 ----------------
 
-The figures below are those of ``signoff run signoff/detector.toml`` in the CI run of commit
-3379ea5, on the extracted K1, with 30 samples at each corner. vos_mv is the mean of V(inp) - V(inn)
-at the four trip points (two polarities, two flip states) and threshold_mv is half the difference
-between the flip states.
+The figures below are those of ``signoff run signoff/detector.toml`` on the extracted revised K1,
+with 30 samples at each corner, in the sign-off run of the revision (run in this session on the
+design commit, before the documents). vos_mv is the mean of V(inp) - V(inn) at the four trip points
+(two polarities, two flip states) and threshold_mv is half the difference between the flip states.
 
 .. list-table::
    :header-rows: 1
@@ -408,38 +466,37 @@ between the flip states.
      - Threshold (mV)
      - Current (uA)
    * - tt
-     - 1.32
-     - -3.96 to 3.96
-     - 46.8
+     - 1.25
+     - -3.53 to 3.99
+     - 46.7
      - 73.9
    * - ss_hot
-     - 1.36
-     - -4.06 to 4.07
+     - 1.32
+     - -3.70 to 4.24
      - 50.3
-     - 73.9
+     - 73.8
    * - ff_cold
-     - 1.31
-     - -3.94 to 3.92
-     - 51.4
-     - 74.5
+     - 1.23
+     - -3.49 to 3.91
+     - 51.3
+     - 74.4
    * - ss_cold
-     - 1.31
-     - -3.93 to 3.92
-     - 52.4
+     - 1.23
+     - -3.47 to 3.88
+     - 52.3
      - 74.0
 
 The limits are 2.0 mV of sigma and -6.0 to 6.0 mV for mean +- 3 sigma, and 45 to 55 mV for the
-threshold (a stretch row). The predicted sigma of 1.30 mV lies 1% to 4% below these 30-sample
-figures. The first K1 read 1.10 to 1.20 mV in the CI run of commit c3de18d. The draws of a sample
-follow the device order of the extracted netlist, which the wider devices changed, so the two sets
-are not the same samples. The threshold moves by 2.1 mV between -40 and 125 C at ss and 3.0 V, far
-less than a pair with a fixed tail current was expected to move in the design review (D3), and the
-wider folded sources left it unchanged to 0.01 mV at tt and ss_cold. The current matches the hand
-sum of 74.0 uA within 1%.
+threshold (a stretch row). The K1 of commit 5edd839 read 1.31 to 1.36 mV of sigma, -4.06 to 4.07 mV
+for mean +- 3 sigma and 46.8 to 52.4 mV of threshold (CI run of commit 3379ea5, same sizes of the
+analog devices). The draws of a sample follow the device order of the extracted netlist, which the
+new layout changed, so the two sets are not the same samples. The predicted sigma of 1.30 mV lies
+within the spread of a 30-sample sigma of both. The threshold moves by 2.0 mV between -40 and 125 C
+at ss and 3.0 V. The current matches the hand sum of 74.0 uA within 1%, because XMCD carries none.
 
 With XM1 at half width (the fault k1_half_width) a schematic run at tt read vos_mv of 92.0 to 97.8
 mV over 30 samples and 94.4 mV at the nominal point (``signoff sim signoff/detector.toml offset
---schematic --corner tt --samples 30`` on the patched netlist, run in this session), and the fault
+--schematic --corner tt --samples 30`` on the patched netlist of commit 3379ea5), and the fault
 run of sign-off fails k1_offset_3sigma as it must.
 
 Seeds
@@ -447,7 +504,7 @@ Seeds
 
 Two further seeds were run at the four K1 corners on both netlists, 30 samples and the nominal run
 each (``signoff sim signoff/detector.toml offset [--schematic] --corner C --samples 30 --seed S``,
-run in this session on the present K1 and bench). Every one of the 496 runs gave a value, and none
+run on the K1 and bench of commit 3379ea5). Every one of the 496 runs gave a value, and none
 printed the transient fallback note. The offset sigma of each set of 30 samples is:
 
 .. list-table::
@@ -487,13 +544,14 @@ Delay
 -----
 
 The delay bench (benches/delay.sp) finds the trip point with flip low, then steps inp from 20 mV
-below to 20 mV above it and back, with 50 fF on out. The extracted K1 takes 26.7 ns for the rising
-output and 29.1 ns for the falling output at tt, and 24.1 to 33.2 ns over the four corners (rows
-k1_delay_rise and k1_delay_fall of the same sign-off run). The schematic gives 18.1 ns and 20.1 ns
-at tt (``signoff sim signoff/detector.toml delay --schematic --corner tt``, run in this session).
-The delay is set by the second stage, whose folded branches carry 10 uA each at balance and swing o2
-once the first stage has amplified the overdrive by A1. The first K1, with 5 uA in each branch, took
-29.2 ns and 30.1 ns at tt (extracted, CI run of commit c3de18d). The extracted wiring adds 24 fF at
-o2, 24 fF at x1 and 26 fF at x2, which accounts for the difference between schematic and layout. The
+below to 20 mV above it and back, with 50 fF on out. The extracted revised K1 takes 25.7 ns for the
+rising output and 28.3 ns for the falling output at tt, and 23.6 to 32.6 ns over the four corners
+(rows k1_delay_rise and k1_delay_fall of the sign-off run of the revision), against 26.7 ns, 29.1 ns
+and 24.1 to 33.2 ns for the K1 of commit 5edd839. The schematic gives 17.8 ns and 19.8 ns at tt
+(``signoff sim signoff/detector.toml delay --schematic --corner tt``, run in this session), against
+18.1 ns and 20.1 ns before. The first output inverter was made smaller (0.8 / 0.6 and 1.2 / 0.5)
+when its devices were lengthened to the rated 0.6 and 0.5 um, so that it loads o2 no more than the
+0.45 um inverter did, because the delay is set by the second stage, whose folded branches carry
+10 uA each at balance and swing o2 once the first stage has amplified the overdrive by A1. The
 delay has no limit of its own, because it is common to both edges of a pulse, and the difference
-between the rising and the falling delay (2.4 ns at tt) is what the pulse width sees.
+between the rising and the falling delay (2.5 ns at tt) is what the pulse width sees.

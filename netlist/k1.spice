@@ -9,6 +9,7 @@
 XMBC vbn ibias nb0 sub sg13_hv_nmos w=2u l=1u ng=1 m=1
 XMBB nb0 vbn vss sub sg13_hv_nmos w=2u l=2u ng=1 m=1
 XRC ibias vbn sub rppd w=0.5u l=24u b=1
+XMCD vss ibias vss sub sg13_hv_nmos w=10u l=5u ng=2 m=2
 XMNP1 np0 vbn vss sub sg13_hv_nmos w=2u l=2u ng=1 m=1
 XMNP2 vcp ibias np0 sub sg13_hv_nmos w=2u l=1u ng=1 m=1
 XRP vbp vcp sub rppd w=0.5u l=24u b=1
@@ -23,10 +24,10 @@ XM4 t0 vbn vss sub sg13_hv_nmos w=4u l=2u ng=2 m=1
 XR1 vdd x1 sub rppd w=0.5u l=58u b=1
 XR2 vdd x2 sub rppd w=0.5u l=58u b=1
 XMOS os vbn vss sub sg13_hv_nmos w=0.56u l=2u ng=1 m=1
-XMS1 x2 flipb os sub sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMS2 x1 flip os sub sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMFN flipb flip vss sub sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-XMFP flipb flip vdd nwell sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
+XMS1 x2 flipb os sub sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+XMS2 x1 flip os sub sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+XMFN flipb flip vss sub sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XMFP flipb flip vdd nwell sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
 * second stage
 XM5 f1 x2 t2 sub sg13_hv_nmos w=12u l=2u ng=2 m=1
 XM6 f2 x1 t2 sub sg13_hv_nmos w=12u l=2u ng=2 m=1
@@ -41,21 +42,22 @@ XM14 o2b m1 vss sub sg13_hv_nmos w=5u l=5u ng=1 m=1
 XM15 m1 ibias m1b sub sg13_hv_nmos w=4u l=1u ng=1 m=1
 XM16 o2 ibias o2b sub sg13_hv_nmos w=4u l=1u ng=1 m=1
 * output
-XMO1N o3 o2 vss sub sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMO1P o3 o2 vdd nwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XMO2N out o3 vss sub sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XMO2P out o3 vdd nwell sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMO1N o3 o2 vss sub sg13_hv_nmos w=0.8u l=0.6u ng=1 m=1
+XMO1P o3 o2 vdd nwell sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+XMO2N out o3 vss sub sg13_hv_nmos w=2.7u l=0.6u ng=1 m=1
+XMO2P out o3 vdd nwell sg13_hv_pmos w=4.4u l=0.5u ng=1 m=1
 * power-down
-XMPDN pdb pd vss sub sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-XMPDP pdb pd vdd nwell sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
-XMK1 vbn pd vss sub sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-XMK2 ibias pd vss sub sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-XMK3 vbp pdb vdd nwell sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
-XMK4 vcp pdb vdd nwell sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
-XMK5 o2 pd vss sub sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XMPDN pdb pd vss sub sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XMPDP pdb pd vdd nwell sg13_hv_pmos w=1.2u l=0.5u ng=1 m=1
+XMK1 vbn pd vss sub sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XMK2 ibias pd vss sub sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XMK3 vbp pdb vdd nwell sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
+XMK4 vcp pdb vdd nwell sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
+XMK5 o2 pd vss sub sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 * substrate and well ties
-XRING vss sub ptap1 w=97.02u l=0.99u
-XLOWER vss sub ptap1 w=47.41u l=0.78u
-XUPPER vss sub ptap1 w=29.7u l=0.78u
-XWELL vdd nwell ntap1 w=33.66u l=1u
+XRING vss sub ptap1 w=87.42u l=0.94u
+XLOWER vss sub ptap1 w=0.78u l=6u
+XMIDDLE vss sub ptap1 w=0.78u l=5u
+XUPPER vss sub ptap1 w=0.78u l=5u
+XWELL vdd nwell ntap1 w=0.78u l=8u
 .ends

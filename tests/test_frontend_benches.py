@@ -103,9 +103,20 @@ def test_reference_quiet_window_settles_at_once(tmp_path):
 
 # pulse widths, heights and delays
 
-def ramp_width_ns(resistance, edge_ns):
+def ramp_width_ns(resistance, edge_ns, threshold=THRESHOLD):
     return equations.pulse_width(resistance=resistance, capacitance=CAPACITANCE, swing=1.0,
-                                 rise_time=edge_ns * 1e-9, threshold=THRESHOLD) * 1e9
+                                 rise_time=edge_ns * 1e-9, threshold=threshold) * 1e9
+
+
+def width_slope(resistance, edge_ns, threshold=THRESHOLD):
+    """width per ns of edge between the base edge and the one 1 ns slower, as the bench takes it"""
+    return ramp_width_ns(resistance, edge_ns + 1, threshold) - ramp_width_ns(resistance, edge_ns, threshold)
+
+
+def rise_after_edge_ns(resistance, edge_ns, threshold=THRESHOLD):
+    rising, _ = equations.threshold_crossings(resistance=resistance, capacitance=CAPACITANCE, swing=1.0,
+                                              rise_time=edge_ns * 1e-9, threshold=threshold)
+    return rising * 1e9
 
 
 def fall_after_edge_ns(resistance, edge_ns):
@@ -138,14 +149,23 @@ def canl_scale_for(difference_ns, edge_ns=10):
     return (low + high) / 2
 
 
+def risetime_errors(figures, edge):
+    """width differences over the mean printed slope of their path, path a first"""
+    slopes = figures[f"width_slope_{edge}_ns_per_ns"]
+    means = [(slopes[0] + slopes[1]) / 2] * 2 + [(slopes[2] + slopes[3]) / 2] * 2
+    return [difference / mean for difference, mean in zip(figures[f"width_diff_{edge}_ns"], means)]
+
+
 # path a sees canh in slots 0 and 1 and canl in 2 and 3, path b the opposite, so that the printed
-# widths of an edge go h h l l (path a) and l l h h (path b)
+# widths of an edge go h h l l (path a) and l l h h (path b). the slopes come from slots with swap
+# low at 10 and 50 ns (path a on canh) and swap high at 25 and 100 ns (path a on canl). a soft K1
+# output (sharpness 50 mV) keeps the crossings well sampled at 1 ns steps, which the slopes need
 @pytest.mark.parametrize("delay_a, delay_b, scale", [(1, 3, 1.25), (1, 3, 0.8), (3, 1, 1.25), (3, 1, 0.8)])
 def test_pulse_against_ramp_response(tmp_path, delay_a, delay_b, scale):
     figures, log = run_deck(tmp_path, "pulse.sp", instances={
         "Xdifferentiator": {"r_scale": scale},
-        "Xk1_a": {"delay": f"{delay_a}n"},
-        "Xk1_b": {"delay": f"{delay_b}n"},
+        "Xk1_a": {"delay": f"{delay_a}n", "sharpness": "50m"},
+        "Xk1_b": {"delay": f"{delay_b}n", "sharpness": "50m"},
     })
     canh = [ramp_width_ns(RESISTANCE, edge) for edge in EDGES_NS]
     canl = [ramp_width_ns(RESISTANCE * scale, edge) for edge in EDGES_NS]
@@ -153,6 +173,18 @@ def test_pulse_against_ramp_response(tmp_path, delay_a, delay_b, scale):
         high, low = canh[index], canl[index]
         assert figures[f"width_{edge}_ns"] == pytest.approx([high, high, low, low, low, low, high, high], abs=0.08), log
         assert figures[f"width_diff_{edge}_ns"] == pytest.approx([high - low] * 4, abs=0.02), log
+
+        slope_h, slope_l = width_slope(RESISTANCE, edge), width_slope(RESISTANCE * scale, edge)
+        slope_a, slope_b = (slope_h, slope_l) if index % 2 == 0 else (slope_l, slope_h)
+        assert figures[f"width_slope_{edge}_ns_per_ns"] == pytest.approx([slope_a] * 2 + [slope_b] * 2, abs=0.01), log
+        expected = [(high - low) / slope_a] * 2 + [(high - low) / slope_b] * 2
+        assert figures[f"risetime_error_{edge}_ns"] == pytest.approx(expected, rel=0.02), log
+        assert figures[f"risetime_error_{edge}_ns"] == pytest.approx(risetime_errors(figures, edge), rel=1e-4), log
+
+        # canh through its path minus canl through the other, path a measuring canh in slots 0 and 1
+        lead = rise_after_edge_ns(RESISTANCE, edge) - rise_after_edge_ns(RESISTANCE * scale, edge)
+        expected = [lead + delay_a - delay_b] * 2 + [lead + delay_b - delay_a] * 2
+        assert figures[f"lead_diff_{edge}_ns"] == pytest.approx(expected, abs=0.01), log
 
         peak_h = equations.ramp_peak(resistance=RESISTANCE, capacitance=CAPACITANCE, swing=1.0, rise_time=edge * 1e-9)
         peak_l = equations.ramp_peak(resistance=RESISTANCE * scale, capacitance=CAPACITANCE, swing=1.0,
@@ -169,19 +201,62 @@ def test_pulse_against_ramp_response(tmp_path, delay_a, delay_b, scale):
     assert figures["slope_ns_per_ns"] == pytest.approx(expected, abs=1e-3), log
 
 
-@pytest.mark.parametrize("difference", [0.21, -0.21])
-def test_pulse_width_difference_past_limit(tmp_path, difference):
-    scale = canl_scale_for(difference)
-    figures, log = run_deck(tmp_path, "pulse.sp", instances={"Xdifferentiator": {"r_scale": f"{scale:.9f}"}})
+# a pulse on inn trips K1 inn_shift above the threshold and leaves inn_delay later, so that each
+# path has a width, a slope and a delay of its own for each polarity. path a has its positive
+# pulse in slots 0 and 3, path b in slots 1 and 2. the crossings of the stand-in carry up to 0.02 ns
+# at 1 ns steps, and thresholds below 50 mV are left out, because its slow tails then carry 0.06 ns
+@pytest.mark.parametrize("threshold, shift, skew", [(0.05, 0.025, 0.4), (0.075, -0.025, -0.4)])
+def test_pulse_polarity_of_k1(tmp_path, threshold, shift, skew):
+    k1 = {"threshold": threshold, "sharpness": "50m", "inn_shift": shift, "inn_delay": f"{skew}n"}
+    figures, log = run_deck(tmp_path, "pulse.sp", instances={"Xk1_a": k1, "Xk1_b": k1})
     for edge in EDGES_NS:
-        expected = ramp_width_ns(RESISTANCE, edge) - ramp_width_ns(RESISTANCE * scale, edge)
-        assert figures[f"width_diff_{edge}_ns"] == pytest.approx([expected] * 4, abs=0.008), log
+        difference = ramp_width_ns(RESISTANCE, edge, threshold) - ramp_width_ns(RESISTANCE, edge, threshold + shift)
+        assert figures[f"width_diff_{edge}_ns"] == pytest.approx([difference, -difference] * 2, abs=0.03), log
 
-    # the 10 ns rows lie outside +-0.2 ns on the side of their sign
-    if difference > 0:
-        assert min(figures["width_diff_10_ns"]) > 0.2, log
+        positive = width_slope(RESISTANCE, edge, threshold)
+        negative = width_slope(RESISTANCE, edge, threshold + shift)
+        assert figures[f"width_slope_{edge}_ns_per_ns"] == pytest.approx([positive, negative] * 2, abs=0.012), log
+        error = difference / ((positive + negative) / 2)
+        assert figures[f"risetime_error_{edge}_ns"] == pytest.approx([error, -error] * 2, rel=0.02), log
+        assert figures[f"risetime_error_{edge}_ns"] == pytest.approx(risetime_errors(figures, edge), rel=1e-4), log
+
+        lead = (rise_after_edge_ns(RESISTANCE, edge, threshold) - rise_after_edge_ns(RESISTANCE, edge, threshold + shift)
+                - skew)
+        assert figures[f"lead_diff_{edge}_ns"] == pytest.approx([lead, -lead] * 2, abs=0.03), log
+
+
+@pytest.mark.parametrize("difference, vdd", [(0.085, 3.3), (-0.085, 3.3), (0.075, 3.3), (-0.075, 3.3),
+                                             (0.085, 3.0), (-0.075, 3.0)])
+def test_pulse_width_difference_at_limit(tmp_path, difference, vdd):
+    scale = canl_scale_for(difference)
+    figures, log = run_deck(tmp_path, "pulse.sp", instances={"Xdifferentiator": {"r_scale": f"{scale:.9f}"}},
+                            params={"vdd": vdd})
+    for index, edge in enumerate(EDGES_NS):
+        expected = ramp_width_ns(RESISTANCE, edge) - ramp_width_ns(RESISTANCE * scale, edge)
+        assert figures[f"width_diff_{edge}_ns"] == pytest.approx([expected] * 4, abs=0.004), log
+        assert len(figures[f"risetime_error_{edge}_ns"]) == 4, log
+        assert figures[f"risetime_error_{edge}_ns"] == pytest.approx(risetime_errors(figures, edge), rel=1e-4), log
+
+    # the 10 ns rows lie outside +-0.08 ns on the side of their sign, or inside
+    values = figures["width_diff_10_ns"]
+    if difference > 0.08:
+        assert min(values) > 0.08, log
+    elif difference < -0.08:
+        assert max(values) < -0.08, log
     else:
-        assert max(figures["width_diff_10_ns"]) < -0.2, log
+        assert max(abs(value) for value in values) < 0.08, log
+
+
+@pytest.mark.parametrize("skew", [0.105, -0.105, 0.095])
+def test_pulse_lead_difference_at_limit(tmp_path, skew):
+    k1 = {"inn_delay": f"{skew}n"}
+    figures, log = run_deck(tmp_path, "pulse.sp", instances={"Xk1_a": {**k1, "delay": "1n"}, "Xk1_b": k1})
+    values = figures["lead_diff_50_ns"]
+    assert values == pytest.approx([-skew, skew] * 2, abs=0.003), log
+    if abs(skew) > 0.1:
+        assert min(abs(value) for value in values) > 0.1, log
+    else:
+        assert max(abs(value) for value in values) < 0.1, log
 
 
 def test_pulse_missing_inside_run_prints_nothing(tmp_path):
@@ -191,14 +266,31 @@ def test_pulse_missing_inside_run_prints_nothing(tmp_path):
     assert "pulse: path a has no pulse inside slot 5" in log, log
 
 
-@pytest.mark.parametrize("instances", [
-    {"Xk1_a": {"mute_from": "6000n", "mute_to": "6400n"}},
-    {"Xk1_b": {"threshold": "0.2"}},
-    {"Xk1_a": {"stop_at": "3000n"}},
-], ids=["last_slot_muted", "threshold_over_100ns_height", "transient_stopped"])
-def test_pulse_missing_at_end_prints_nothing(tmp_path, instances):
+@pytest.mark.parametrize("instances, message", [
+    ({"Xk1_a": {"mute_from": "6000n", "mute_to": "6400n"}}, "pulse: path a has no pulse inside slot 15"),
+    ({"Xk1_b": {"mute_from": "7200n", "mute_to": "7600n"}}, "pulse: path b has no pulse inside slot 18"),
+    ({"Xk1_a": {"mute_from": "9200n", "mute_to": "9600n"}}, "pulse: path a has no pulse inside slot 23"),
+    ({"Xk1_b": {"threshold": "0.2"}}, "pulse: path b has no pulse inside slot 12"),
+    ({"Xk1_a": {"stop_at": "3000n"}}, "pulse: the transient stopped at"),
+    ({"Xk1_b": {"stop_at": "8000n"}}, "pulse: the transient stopped at"),
+], ids=["slot_15_muted", "slower_slot_18_muted", "last_slot_muted", "threshold_over_100ns_height",
+        "transient_stopped", "transient_stopped_in_slower_slots"])
+def test_pulse_missing_at_end_prints_nothing(tmp_path, instances, message):
     figures, log = run_deck(tmp_path, "pulse.sp", instances=instances)
     assert not figures, log
+    assert message in log, log
+
+
+# a pulse cut short in a slower slot gives a width that falls with the edge. slot 16 (11 ns,
+# dominant) is held against slot 0, slot 21 (51 ns, recessive) against slot 9
+@pytest.mark.parametrize("instances, message", [
+    ({"Xk1_a": {"mute_from": "6540n", "mute_to": "6800n"}}, "pulse: the width of path a does not grow from slot 0 to slot 16"),
+    ({"Xk1_b": {"mute_from": "8560n", "mute_to": "8800n"}}, "pulse: the width of path b does not grow from slot 9 to slot 21"),
+], ids=["path_a", "path_b"])
+def test_pulse_falling_width_prints_nothing(tmp_path, instances, message):
+    figures, log = run_deck(tmp_path, "pulse.sp", instances=instances)
+    assert not figures, log
+    assert message in log, log
 
 
 # pulse heights against the exact ramp response
@@ -413,7 +505,7 @@ def test_common_mode_threshold_past_limit(tmp_path, voff, threshold):
     ("reference.sp", "reference", "Bsource source vss V =", "Bsource source vss V"),
     ("pulse.sp", "differentiator", None, None),
     ("pulse.sp", "differentiator", "Ch chf canh {c}", "Ch chf canh {c"),
-    ("pulse.sp", "k1", "Bcore core 0 V =", "Bcore core 0 V"),
+    ("pulse.sp", "k1", "Bcore_inp core_inp 0 V =", "Bcore_inp core_inp 0 V"),
     ("cin.sp", "differentiator", None, None),
     ("cin.sp", "input_selector", None, None),
     ("bus_step.sp", "input_selector", None, None),

@@ -23,6 +23,7 @@ def build(folder, sizes):
     assert result.returncode == 0, result.stdout + result.stderr
     gds = folder / "build" / "gds" / "k1.gds"
     assert gds.is_file(), result.stdout + result.stderr
+    (folder / "build" / "gds" / "k1.txt").write_text(result.stdout)
     return gds
 
 
@@ -59,6 +60,14 @@ def test_cells_and_size(nominal):
     assert box.width() <= 150 and box.height() <= 150
 
 
+def test_area_within_budget(nominal):
+    layout = read(nominal)
+    box = layout.cell("k1").dbbox()
+    assert box.width() * box.height() <= 4000
+    printed = (nominal.parent / "k1.txt").read_text()
+    assert f"{box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():,.1f} um2" in printed
+
+
 def test_ports_labelled_on_metal3(nominal):
     layout = read(nominal)
     top = layout.cell("k1")
@@ -72,13 +81,21 @@ def test_ports_labelled_on_metal3(nominal):
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
 
 
+def schematic_taps(model):
+    lines = (ROOT / "netlist" / "k1.spice").read_text().splitlines()
+    return [line.split()[0] for line in lines if line.startswith("X") and model in line.split()]
+
+
 def test_diffusion_comes_from_pcells(nominal):
     layout = read(nominal)
     for name in ("k1", "k1_pair"):
         assert layout.cell(name).shapes(layout.layer(1, 0)).is_empty(), name
     names = [inst.cell.name for name in ("k1", "k1_pair") for inst in layout.cell(name).each_inst()]
-    assert sum(name.startswith("ptap1") for name in names) == 6
-    assert sum(name.startswith("ntap1") for name in names) == 1
+    strips = schematic_taps("ptap1")
+    assert "XRING" in strips and len(strips) >= 2
+    # the ring is four PCells, every other tap line one
+    assert sum(name.startswith("ptap1") for name in names) == len(strips) - 1 + 4
+    assert sum(name.startswith("ntap1") for name in names) == len(schematic_taps("ntap1")) == 1
 
 
 def test_ring_that_does_not_fit_is_refused(tmp_path, write_sizes):
@@ -92,6 +109,20 @@ def test_ring_that_does_not_fit_is_refused(tmp_path, write_sizes):
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert "does not fit the pair" in result.stdout + result.stderr
+    assert not (tmp_path / "build" / "gds" / "k1.gds").exists()
+
+
+def test_tap_taller_than_its_row_is_refused(tmp_path, write_sizes):
+    sizes = write_sizes({"tap.lower.l": 20})
+    (tmp_path / "design").mkdir()
+    shutil.copy(sizes, tmp_path / "design" / "sizes.toml")
+    (tmp_path / "netlist").mkdir()
+    shutil.copy(netlist(tmp_path, sizes), tmp_path / "netlist" / "k1.spice")
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT), PDK="ihp-sg13g2")
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "tap.lower.l = 20 um is taller than the devices of row input" in result.stdout + result.stderr
     assert not (tmp_path / "build" / "gds" / "k1.gds").exists()
 
 

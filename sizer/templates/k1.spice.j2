@@ -9,6 +9,7 @@
 XMBC vbn ibias nb0 sub sg13_hv_nmos w={{ mos.mbc.w }}u l={{ mos.mbc.l }}u ng={{ mos.mbc.ng }} m={{ mos.mbc.m }}
 XMBB nb0 vbn vss sub sg13_hv_nmos w={{ mos.mbb.w }}u l={{ mos.mbb.l }}u ng={{ mos.mbb.ng }} m={{ mos.mbb.m }}
 XRC ibias vbn sub rppd w={{ res.rc.w }}u l={{ res.rc.l }}u b={{ res.rc.b }}
+XMCD vss ibias vss sub sg13_hv_nmos w={{ mos.mcd.w }}u l={{ mos.mcd.l }}u ng={{ mos.mcd.ng }} m={{ mos.mcd.m }}
 XMNP1 np0 vbn vss sub sg13_hv_nmos w={{ mos.mnp1.w }}u l={{ mos.mnp1.l }}u ng={{ mos.mnp1.ng }} m={{ mos.mnp1.m }}
 XMNP2 vcp ibias np0 sub sg13_hv_nmos w={{ mos.mnp2.w }}u l={{ mos.mnp2.l }}u ng={{ mos.mnp2.ng }} m={{ mos.mnp2.m }}
 XRP vbp vcp sub rppd w={{ res.rp.w }}u l={{ res.rp.l }}u b={{ res.rp.b }}
@@ -56,6 +57,7 @@ XMK5 o2 pd vss sub sg13_hv_nmos w={{ mos.mk5.w }}u l={{ mos.mk5.l }}u ng={{ mos.
 * substrate and well ties
 XRING vss sub ptap1 w={{ tap.ring.w }}u l={{ tap.ring.l }}u
 XLOWER vss sub ptap1 w={{ tap.lower.w }}u l={{ tap.lower.l }}u
+XMIDDLE vss sub ptap1 w={{ tap.middle.w }}u l={{ tap.middle.l }}u
 XUPPER vss sub ptap1 w={{ tap.upper.w }}u l={{ tap.upper.l }}u
 XWELL vdd nwell ntap1 w={{ tap.well.w }}u l={{ tap.well.l }}u
 .ends

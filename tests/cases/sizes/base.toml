@@ -15,6 +15,12 @@ l = 2
 ng = 1
 m = 1
 
+[mos.mcd]
+w = 10
+l = 5
+ng = 2
+m = 2
+
 [mos.mnp1]
 w = 2
 l = 2
@@ -264,6 +270,10 @@ l = 0.99
 [tap.lower]
 w = 47.41
 l = 0.78
+
+[tap.middle]
+w = 0.78
+l = 5
 
 [tap.upper]
 w = 29.7

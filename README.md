@@ -2,7 +2,7 @@
 
 kedge-slew-sizer designs the adaptive slew-rate matching detector of a CAN transceiver's bus driver on the IHP SG13G2 process. The detector is built from sg13_hv_nmos and sg13_hv_pmos transistors and rppd resistors, and it must meet its specification from 3.0 to 3.6 V and from -40 to 125 C.
 
-The Python tool `sizer` is the project's sizing library. It holds the design equations, sweeps gm/ID tables of the kit's devices, predicts a block's figures from its sizes, searches sizes with optuna, holds its predictions against ngspice, and turns the design sizes into netlists. The K1 comparator is the first block it sizes. Layout scripts for KLayout draw each block, and `signoff` judges the netlists, layouts and testbenches against the specification in signoff/detector.limits.toml.
+The Python tool `sizer` is the project's sizing library. It holds the design equations, sweeps gm/ID tables of the kit's devices, predicts a block's figures from its sizes, searches sizes with optuna, holds its predictions against ngspice, and turns the design sizes into netlists. The K1 comparator is the first block it sizes. Layout scripts for KLayout draw each block from the rows, channel router and PCell helpers of layout/common.py, and `signoff` judges the netlists, layouts and testbenches against the specification in signoff/detector.limits.toml.
 
 ## Set-up
 
@@ -60,9 +60,9 @@ Sizes that follow from an equation are never written in the file, and a file tha
 
 Derived lengths and sides are rounded to the kit's 5 nm grid.
 
-The 0.45 um length holds for both sg13_hv devices. The finger width of 0.30 um is the smallest that the kit's sg13_hv PCells draw, and the rppd width of 0.50 um is DRC rule Rppd.a. The 0.78 um is the smallest ptap1 or ntap1 that the kit's PCells draw.
+The 0.45 um length holds for both sg13_hv devices. K1's devices whose gate can see the full supply are drawn at 0.6 um (nmos) and 0.5 um (pmos) or longer, the lengths at which the kit's process specification rates the HV MOS for 3.3 V, and new cells follow the same rule. The sizer itself refuses only what the kit cannot draw. The finger width of 0.30 um is the smallest that the kit's sg13_hv PCells draw, and the rppd width of 0.50 um is DRC rule Rppd.a. The 0.78 um is the smallest ptap1 or ntap1 that the kit's PCells draw.
 
-The tap tables size the substrate and well ties, which are ptap1 and ntap1 PCells in the layout. tap.lower and tap.upper are the ptap1 strips under the NMOS sections of the lower and upper rows, and tap.well is the ntap1 strip in the n-well of the PMOS section. A strip may not be longer than its section. tap.ring is the closed ptap1 ring around the input pair. The kit's LVS reads the ring as one ptap1, so its w and l are those of the rectangle with the ring's area and perimeter. The ring's band is then w·l/(w + l) wide and its centre line is w + l long. The band must be a multiple of 5 nm and at least 0.78 um, and the centre line must be a multiple of 10 nm and long enough for the pair. k1.py widens the ring to that length and stops with an error when either condition fails.
+The tap tables size the substrate and well ties, which are ptap1 and ntap1 PCells in the layout. tap.lower, tap.middle and tap.upper are ptap1 columns standing in the lower, middle and upper MOS rows, and tap.well is the ntap1 column in the n-well of the PMOS section. A column is w wide and l tall, and it may not be taller than the tallest device of its row. The kit's LVS adds up taps that lie in parallel, so only the sums of their areas and perimeters are compared. tap.ring is the closed ptap1 ring around the input pair. The kit's LVS reads the ring as one ptap1, so its w and l are those of the rectangle with the ring's area and perimeter. The ring's band is then w·l/(w + l) wide and its centre line is w + l long. The band must be a multiple of 5 nm and at least 0.78 um, and the centre line must be a multiple of 10 nm and long enough for the pair. k1.py widens the ring to that length and stops with an error when either condition fails.
 
 ## Netlists
 
@@ -94,7 +94,7 @@ The tables, predictions, plots and studies are generated output under build/ and
 | all | venv, netlist, layout, then `signoff run signoff/detector.toml` |
 | test | pytest on tests/, where collecting no test counts as a failure |
 | netlist | netlist/k1.spice, bias_mirror.spice, reference.spice, differentiator.spice and input_selector.spice from design/sizes.toml |
-| layout | build/gds/k1.gds from layout/k1.py |
+| layout | build/gds/k1.gds from layout/k1.py, with the cell's size and area |
 | guard-ring | layout/checks/guard_ring.py on build/gds/k1.gds: the p+ ring around the K1 input pair is closed |
 | lvs-kit | the kit's KLayout LVS on the layouts (layout/lvs_kit.sh), with ptap1 and ntap1 compared as devices |
 | op-check | the operating-point tests of the K1 schematic (tests/test_k1_operating_point.py): the folded branches keep current with the second stage steered, and the second stage has its headroom at the trip point |
@@ -106,11 +106,12 @@ The tables, predictions, plots and studies are generated output under build/ and
 | compare | predict, compare-offset and compare-optimised, then sizer compare of both size sets; the current and threshold of design/sizes.toml are taken from the last sign-off run, so `make signoff` must run first |
 | mc-full | outside CI: 200-sample offset runs at tt, ss_hot and ff_cold, held against the predictions |
 | followers-study | outside CI: the pulse bench at tt, ss_cold and ff_hot with ideally buffered filter nodes and ideal selectors (signoff/followers_study.toml), the least CANH/CANL width difference that source followers after the selectors could give |
+| polarity-study | outside CI: K1 alone behind ideal differentiators (benches/k1_polarity.sp) at five corners, and the pulse bench with K1's bias consumers held ideally and with an ideal voff (signoff/polarity_study.toml) |
 | clean | removes build/ |
 
 ## Continuous integration
 
-.ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make guard-ring`, `make lvs-kit`, `signoff run signoff/detector.toml` and `make compare`. It then prints signoff/pending, the wall and CPU time of each step, and its own wall time and CPU-minutes against the 105 CPU-minutes of the plan. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR and a prediction that misses its simulated value by more than 20%.
+.ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make guard-ring`, `make lvs-kit`, `signoff run signoff/detector.toml` and `make compare`. It then prints signoff/pending, the wall and CPU time of each step, and its own wall time and CPU-minutes against the 160 CPU-minutes of the plan. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR and a prediction that misses its simulated value by more than 20%.
 
 The sign-off run is started through scripts/group_cpu.py, which echoes signoff's output and prints the CPU time that signoff's process tree used between one group line (PASS, FAIL, OPEN, N/A, ERROR) and the next. signoff runs some groups side by side and prints no time of its own for a bench, so these figures are a split of the exact total, not a measure of each group alone. The script fails the run when the output contains the note that an operating point converged only by ngspice's transient fallback.
 
