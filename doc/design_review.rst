@@ -87,7 +87,8 @@ Findings of the plan review
      - K1 is sized for 1.5 mV of offset sigma (doc/k1.rst), against the limit of 2.0 mV. make
        mc-full reports the Clopper-Pearson bound from 200 samples.
      - Step 1: the K1 sizing (predicted 1.30 mV) and the k1_offset_sigma and k1_offset_3sigma
-       rows at four corners with 30 samples each (CI run of commit 3379ea5, 1.31 to 1.36 mV).
+       rows at four corners with 30 samples each (CI run of commit 3379ea5, 1.31 to 1.36 mV, and
+       1.23 to 1.32 mV on the revised K1 in the CI run of commit ac39153).
        Step 9: mc-full and tests of the bound at 4 and 5 failures of 200. Not built yet.
    * - R9
      - The swap cancels only the difference of the two K1 thresholds. Their common part moves the
@@ -185,8 +186,9 @@ Cases of the second review
        from 40 to 60 mV.
      - medium
      - None needed for this K1. Its threshold current and its tail current are copies of the same
-       10 uA reference, and the input pair runs in moderate inversion. The extracted K1 reads 46.8
-       to 52.4 mV over tt, ss_hot, ff_cold and ss_cold, and 2.1 mV apart between -40 and 125 C at
+       10 uA reference, and the input pair runs in moderate inversion. The extracted K1 read 46.8
+       to 52.4 mV over tt, ss_hot, ff_cold and ss_cold (46.7 to 52.3 mV after the K1 revision,
+       CI run of commit ac39153), and 2.1 mV apart between -40 and 125 C at
        ss (signoff run in CI, doc/k1.rst). The detector's bias mirror must feed K1 with copies of
        the fixed reference, so the condition under which the threshold was signed off stays true.
      - Step 1: k1_threshold row at tt, ss_hot, ff_cold and ss_cold on the extracted K1 (signoff
@@ -213,22 +215,23 @@ Findings of the review after K1
      - high
      - A polarity row in the error budget. Where the width difference through one path exceeds
        0.2 ns, each path gets matched source followers after its selector.
-     - The pulse bench in sign-off at tt, ss_cold, ss_hot, ff_cold and ff_hot, rows
-       pulse_width_difference_10 to _100 (doc/frontend.rst). The largest difference is 0.03 to
-       0.54 ns, not 1.6 ns, because K1's own response widens the positive pulse and partly offsets
-       the input charge. It exceeds 0.2 ns at 10 ns edges at four corners and at every edge at
-       ff_hot, a listed miss. make followers-study shows that ideally buffered filter nodes raise
-       it to 0.41 to 0.52 ns at 10 ns edges, so no followers were added. Step 4: risetime_error.
+     - The pulse bench in sign-off at tt, ss_cold, ss_hot, ff_cold and ff_hot and at ff_hot with
+       3.0 V, rows pulse_width_difference_10 to _100 at 0.08 ns since finding R22
+       (doc/frontend.rst). The difference is not 1.6 ns, because the charge that the two filter
+       nodes keep returns through the shared voff node and offsets most of it (make polarity-study,
+       doc/k1.rst). With the revised K1 it is 0.01 to 0.35 ns on the extracted K1, a listed miss.
+       make followers-study shows that ideally buffered filter nodes raise it to 0.41 to 0.52 ns at
+       10 ns edges on the K1 of commit 5edd839, so no followers were added. Step 6: risetime_error.
    * - R17
      - Two K1 as drawn take far more than the 2,000 um2 first budgeted, and the detector would
        exceed the 30,000 um2 limit.
      - high
      - Area budget with the drawn K1. Each K1 must reach 4,000 um2 before the detector is laid
        out.
-     - make layout prints the K1 size at every landing (93.26 um x 100.83 um, 9,403 um2, after
-       the second-stage change of doc/k1.rst). Step 5: area row. K1 is not compacted yet. With
-       the front end sized (doc/frontend.rst, section Area), two drawn K1 and the budget of the rest
-       sum to 37,806 um2 against 30,000 um2.
+     - make layout prints the K1 size and area at every landing, 62.15 um x 59.20 um (3,679.3 um2)
+       since the K1 revision, against 9,403 um2 before, and tests/test_layout.py holds it to
+       4,000 um2. Two drawn K1 and the plan's budget for the rest sum to 26,358.6 um2 against
+       30,000 um2 (doc/frontend.rst, section Area). Step 10: area row. Not built yet.
    * - R18
      - At 5 CPU-seconds an offset run, the offset rows and their fault run alone take 20
        CPU-minutes of the CI budget.
@@ -245,12 +248,76 @@ Findings of the review after K1
      - 60 samples at tt in CI with their +-18% band, 200 samples in make mc-full.
      - make compare in .ci/run: the offset prediction against 60 samples at tt, with the band of
        -15% to +22% printed beside it (doc/sizer.rst). make mc-full, outside CI: 200 samples at
-       tt, ss_hot and ff_cold, 0.967 to 0.969 of the simulated sigma in the run of doc/sizer.rst.
+       tt, ss_hot and ff_cold, 0.963 to 0.969 of the simulated sigma on the revised K1 (doc/sizer.rst).
    * - R20
      - The threshold follows iref as its square root, so an iref 8% low or 12% high takes it out
        of 45 to 55 mV, while every bench feeds an ideal 10 uA.
      - low
      - iref is specified as 10 uA +- 5%, and K1's threshold is run at both ends.
      - The k1_common_mode bench in sign-off (the offset deck at iref of 9.5 and 10.5 uA and voff
-       of 1.38 and 1.79 V, five corners): the threshold stays within 46.1 to 53.8 mV
+       of 1.38 and 1.79 V, five corners): the threshold stays within 46.0 to 53.7 mV on the revised K1
        (doc/frontend.rst).
+
+Findings of the review after the front end
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A loop run was priced at 25 CPU-seconds, but 34 transitions of the front end with both
+       extracted K1 took 195 to 232 CPU-seconds, so 60 full loop runs for loop_yield would need
+       some 150 CPU-minutes before the back end is added.
+     - high
+     - Two layers: the full loop for loop_error, its fault and mc-full, and a calibrated loop for
+       loop_yield in CI. Transient settings fixed by a cost-and-accuracy study. CI held to 160
+       CPU-minutes.
+     - .ci/run prints the CPU time of each step and its total against 160 CPU-minutes (37.8 in the
+       CI run of commit ac39153). The pulse
+       bench's settings were compared with a run at reltol 1e-5 and 0.1 ns steps, and reltol was
+       tightened to 5e-5 (doc/frontend.rst, section Pulses). Step 6: timed 34-transition run and
+       settings study on the detector schematic. Step 9: calibrated against full loop in CI. Not
+       built yet.
+   * - R22
+     - The slew budget did not close: 0.2 ns of polarity width allowed at ff_hot gives 0.79 ns of
+       systematic error, a whole trim step.
+     - high
+     - Systematic parts at most 0.45 ns, with the polarity width difference at most 0.08 ns at
+       every corner and edge, ff_hot at 3.0 V included.
+     - The pulse bench rows pulse_width_difference_10 to _100 at 0.08 ns at five corners and the
+       rows ending in _3v0 at ff_hot and 3.0 V, with the rise-time error of each difference
+       (pulse_risetime_error rows). On the revised K1 the difference is 0.01 to 0.35 ns and the
+       rise-time error up to 0.80 ns (extracted), listed misses (doc/frontend.rst, doc/k1.rst).
+       Step 6: swing_sensitivity row. Step 7: driver swing bench. Not built yet.
+   * - R23
+     - The polarity also moves the front of the K1 output, by 0.13 to 0.24 ns at 50 ns edges,
+       which moves the delay lock point by 0.34 to 0.57 delay steps.
+     - high
+     - Leading-edge difference at most 0.1 ns at 50 ns edges, latch dead zone 0.05 ns, K1 delay
+       mismatch 0.15 ns sigma.
+     - The pulse bench rows pulse_lead_difference_10 to _100, the 50 ns row at 0.1 ns. On the
+       revised K1 the 50 ns figure is 0.02 to 0.135 ns (extracted), against 0.03 to 0.24 ns
+       before, and misses at ss_cold (0.104 ns) and ff_hot (0.135 ns). Step 6: decision bench at
+       50 ns edges. Step 9: lockpoint rows. Not built yet.
+   * - R24
+     - One bias shared by both paths would carry the positive-pulse K1's 0.42 V tail kick into the
+       negative-pulse K1, and a compaction after the back end would change K1 under calibrated
+       benches.
+     - medium
+     - Separate biases per path. The K1 revision comes directly after the front end.
+     - Each K1 keeps its own bias cell, fed from its own bias mirror output (ib_a, ib_b), and now
+       holds its ibias with XMCD (doc/k1.rst). The pulse bench runs both paths on the revised K1.
+       make layout prints the K1 area. Step 10: area row. Not built yet.
+   * - R25
+     - The charge headroom case used unloaded pulse widths. K1's delay widens 100 ns pulses to 125
+       to 135 ns, so a pair ends at up to 1.71 V.
+     - low
+     - Pair end 1.71 V in the plan, and the charge bench tests 1.75 V at ss_cold and 3.0 V.
+     - pulse.width_100_ns of the pulse bench gives the widths. Step 5: charge bench headroom case.
+       Not built yet.

@@ -204,7 +204,8 @@ the settings edited), where reltol 1e-4 was 0.032 ns off in the rise-time error 
 ff_hot. ss_cold was not compared. With the K1 schematic a run takes about 43 CPU-seconds, against 26
 to 28 for the 16 base slots alone. benches/pulse_heights.py
 compares the heights with the exact ramp response of the sizing library (equations.ramp_peak) at
-the corner's rppd and cap_cmim values, read from the kit.
+the corner's rppd and cap_cmim values, read from the kit. The figures below are those of the CI run
+of commit ac39153, with the revised K1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -217,40 +218,41 @@ the corner's rppd and cap_cmim values, read from the kit.
      - Width equation, unloaded and loaded
    * - 10 ns
      - 743.6 mV
-     - -12.9 to -12.5%
-     - -14.0 to -12.1%
-     - 74.8 to 75.1 ns
+     - -12.6 to -12.3%
+     - -13.7 to -11.8%
+     - 74.6 to 74.7 ns
      - 52.7 and 62.4 ns
    * - 25 ns
      - 505.8 mV
-     - -8.5 to -8.4%
-     - -9.3 to -7.5%
-     - 81.2 to 81.3 ns
+     - -8.4 to -8.3%
+     - -9.2 to -7.3%
+     - 80.9 to 81.1 ns
      - 60.7 and 70.3 ns
    * - 50 ns
      - 305.9 mV
-     - -4.0 to -3.6%
+     - -4.1 to -3.6%
      - -5.1 to -2.4%
-     - 94.2 ns
+     - 94.0 to 94.1 ns
      - 76.3 and 85.2 ns
    * - 100 ns
      - 159.7 mV
      - -0.7 to -0.4%
      - -1.2 to -0.1%
-     - 125.0 ns
+     - 124.9 ns
      - 112.6 and 120.1 ns
 
 The heights fall short of the equation by more than 5% at 10 and 25 ns edges at every corner, and
-by 5.07% at 50 ns at ss_hot. These are listed misses of the pulse_height_error row. The filter node carries about 0.20 pF besides the
-1 pF cap_cmim (pulse.node_pf, 0.198 to 0.216 pF), most of it the gate of K1's 80 um2 input device
-(176 fF in an ac run of the node at tt by hand, 48 fF from the two selectors and 31 fF from the clamps
-and the rppd). The plateau R C dV/dt does not depend on it, but the time constant becomes R (C + 0.204 pF) =
-19.3 ns, and the exact response with that time constant gives 647.8 mV at 10 ns, where the bench
-measures 647.8 mV. With the filter nodes buffered ideally (followers study below) the heights come
-within 0.4% of the equation. The widths at K1's output are longer than the loaded equation by 4.9 to
-12.4 ns, K1's fall delay on the slow tail less its rise delay on the steep front. The width grows by
-0.52 to 0.57 ns per ns of edge (pulse.slope_ns_per_ns) against 0.672 from the unloaded equation and
-0.647 from the loaded one.
+by 5.08% at 50 ns at ss_hot. These are listed misses of the pulse_height_error row. The filter node
+carries about 0.2 pF besides the 1 pF cap_cmim (pulse.node_pf, 0.193 to 0.211 pF, 0.199 pF at tt),
+most of it the gate of K1's 80 um2 input device (176 fF in an ac run of the node at tt by hand in the
+front-end issue, 48 fF from the two selectors and 31 fF from the clamps and the rppd). The plateau R
+C dV/dt does not depend on it, but the time constant becomes R (C + 0.199 pF) = 19.2 ns, and the
+exact response with that time constant is the 649.8 mV that the bench measures at 10 ns and tt,
+since pulse.node_pf is taken from that height. With the filter nodes buffered ideally (followers
+study below) the heights come within 0.4% of the equation. The widths at K1's output are longer
+than the loaded equation by 4.8 to 12.2 ns, K1's fall delay on the slow tail less its rise delay on
+the steep front. The width grows by 0.52 to 0.57 ns per ns of edge (pulse.slope_ns_per_ns) against
+0.672 from the unloaded equation and 0.647 from the loaded one.
 
 Every K1 sees a positive pulse on inp and a negative pulse on inn, whatever the path and the swap,
 so a difference between its responses to the two polarities appears as a CANH minus CANL width
@@ -262,7 +264,7 @@ the lead, later) and the largest in size of the four values of the bench. Before
 come from ``signoff sim signoff/polarity_study.toml pulse --schematic --corner C -D k1=FILE`` (with
 ``--at vdd=3.0`` for ff_hot at 3.0 V), with FILE the schematic of each K1 or the netlist that
 signoff's extraction gave for the layout of commit 5edd839. The extracted rows after are those of
-the sign-off run of the revision, run in this session before the commit of the design.
+the sign-off run of the CI run of commit ac39153 (fresh clone, empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -448,8 +450,8 @@ extracted K1 at 10 ns edges, more than the trim step of 0.78 ns.
 pulse.delay_N_ns is the time from the end of the edge to the falling K1 output, the largest over
 both paths. On the revised K1 it is 41.1 to 97.0 ns over the corners (41.6 to 97.2 ns before), the
 largest for 10 ns edges at ss_hot. A 100 ns edge that starts 60 ns after TX ends its pulse 160 + 67.4
-= 227.4 ns after TX at worst (ss_hot), inside the 250 ns slot of the sequence (sign-off run of the
-revision).
+= 227.4 ns after TX at worst (ss_hot), inside the 250 ns slot of the sequence (CI run of commit
+ac39153).
 
 Line capacitance
 ----------------
@@ -480,7 +482,7 @@ The k1_common_mode bench is the offset deck (benches/offset.sp) run at voff of 1
 outside the 1.411 to 1.756 V that the reference gives over the corners, and at iref of 9.5 and
 10.5 uA, the port's tolerance (finding R20). On the revised K1 the threshold stays within 46.0 to
 53.7 mV over the five corners and the four combinations, inside the 45 to 55 mV band, and the nominal
-offset is 0.00 to 0.17 mV (sign-off run of the revision).
+offset is 0.00 to 0.17 mV (CI run of commit ac39153).
 
 Area
 ----
@@ -495,11 +497,13 @@ cap_cmim 1,329 um2 (budget 1,400). With two drawn K1 (7,358.6 um2) and the plan'
 CPU time
 --------
 
-The front-end benches add 25 runs to the sign-off (five benches at five corners) and 20 offset runs
-(k1_common_mode). At tt the pulse bench takes about 67 CPU-seconds with the extracted K1 (signoff
-sim), and the bus_step and cin benches 25 and 13 CPU-seconds with the K1 schematic (by hand).
+The front-end benches add 26 runs to the sign-off (five benches at five corners, and the pulse bench
+at ff_hot with 3.0 V) and 20 offset runs (k1_common_mode). Since the K1 revision the pulse bench runs
+24 slots at reltol 5e-5, about 43 CPU-seconds with the K1 schematic against 26 to 28 for the 16
+slots at 1e-4 (by hand), and the bus_step and cin benches take 25 and 13 CPU-seconds with the K1
+schematic (by hand, on the front-end commit).
 
-In the CI run of commit 93ca18d on a fresh clone with an empty HOME, the sign-off took 1,645
-CPU-seconds (its spec group 1,009, its faults 545), against 1,080 before the front end, and the whole
-of .ci/run took 42.8 CPU-minutes and 777 s of wall time on eight cores, against the plan's 105
-CPU-minutes.
+In the CI run of commit ac39153 on a fresh clone with an empty HOME, the sign-off took 1,498
+CPU-seconds (its spec group 1,016, its faults 423), and the whole of .ci/run took 37.8 CPU-minutes
+and 665 s of wall time on eight cores, against the plan's 160 CPU-minutes. In the CI run of commit
+93ca18d, before the K1 revision, the sign-off took 1,645 CPU-seconds and .ci/run 42.8 CPU-minutes.

@@ -166,6 +166,9 @@ The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmos
 ntap1), with every size read from design/sizes.toml and every net from netlist/k1.spice. The cell is
 62.15 um x 59.20 um (3,679.3 um2), as make layout prints it, against 93.26 um x 100.83 um (9,403
 um2) before this revision and the 4,000 um2 that each K1 must reach before the detector is laid out.
+Two K1 and the plan's area budget for the rest of the detector (19,000 um2 without the two K1) sum
+to 26,358.6 um2 against the 30,000 um2 limit of the area row, which the detector layout will
+measure.
 The rows, the channel router and the PCell, tap, ring and resistor helpers are in layout/common.py,
 which the later cells share. layout/k1.py holds K1's floorplan, its pair cell and its net order.
 
@@ -202,11 +205,11 @@ stops when one cannot be kept:
   and m1, and o3 and out keep a track away from x1 and x2.
 
 The first layout coupled 7.26 fF of wiring between t1 and ibias, and the extracted netlist of this
-layout has 0.14 fF between them (signoff's extraction in the sign-off run below). The third rule
+layout has 0.14 fF between them (signoff's extraction in the CI run of commit ac39153). The third rule
 came from the first draw of this layout, in which o2 and o3 ran on adjacent tracks and risers and
 coupled 14.5 fF. That capacitance bridges the first output inverter, and the extracted delay rose
-from 26.7 ns to 35.8 ns at tt. With the rule it is 2.7 fF, and the delay is below that of the
-earlier layout (section Delay). x1 carries more wiring than x2 (38.5 fF against 28.3 fF, mostly to
+from 26.7 ns to 35.8 ns at tt (a sign-off run by hand on that draw). With the rule it is 2.7 fF, and the delay is below that of the
+earlier layout (section Delay). x1 carries more wiring than x2 (36.2 fF against 28.3 fF, mostly to
 vss), because its track runs the whole width of the channel. Both K1 cells are drawn alike, and the
 wiring does not depend on the polarity of the pulse.
 
@@ -217,6 +220,69 @@ one ptap1 in the kit's LVS, so its entry in design/sizes.toml is the rectangle w
 and perimeter. layout/lvs_kit.sh feeds the kit a converted copy of the schematic, because the kit's
 reader builds devices only from M and R cards, and because the kit's deck reads a bent rppd w longer
 than the PCell's l.
+
+Response to pulse polarity
+--------------------------
+
+A positive pulse always reaches inp and turns XM1 on, and a negative pulse always reaches inn and
+turns XM2 off (doc/frontend.rst, Input selector). The swap exchanges the two K1 cells, not the
+polarities, so a difference between the two responses is not cancelled and appears in the pulse
+bench as a CANH minus CANL width difference through one path. Three mechanisms set it. ``make
+polarity-study`` separates them with benches/k1_polarity.sp, in which each polarity drives a K1 of
+its own through an ideal 16 kOhm and 1 pF differentiator to an ideal 1.6 V, once with the filter
+node on the K1 input (loaded) and once through an ideal buffer (buffered), and with two variants of
+the pulse bench, one with K1's bias consumers held ideally (benches/study/ideal_bias.py) and one
+with an ideal voff (benches/study/reference_ideal.spice). Its settings agree within 0.005 ns with a
+run at reltol 1e-5 and 0.1 ns steps at tt and ff_hot. All figures of this section are positive
+minus negative pulse, in ns, for 10 and 50 ns edges, on the schematic, from that study in the K1
+revision unless named otherwise.
+
+The first mechanism is the tail's excursion into the bias. t1 follows inp on a positive pulse and
+rises by 475 mV at 10 ns edges, while a negative pulse lowers it by 91 mV (k1_polarity, tt). t1
+couples into ibias through XM3's gate-drain capacitance and, in the first layout, through 7.26 fF
+of wiring, and o2 couples into it through XM16 on every output edge. ibias is the gate of the tail
+cascode XM3, of the cascodes XM7, XM15 and XM16, of XMBC, which sets vbn for XM4, XMOS and XM8, and
+of XMNP2, which sets vbp and vcp for the folded sources, so its excursion moves every current of K1
+just when K1 decides. Without XMCD ibias rose by 72.5 mV on a positive pulse and by 65.6 mV on a
+negative one at tt (k1_polarity run on the K1 of commit 5edd839). This was the largest term on the
+extracted first layout (0.26 ns at 10 ns edges and tt) and about half of the difference at ff_hot on
+the schematic (0.28 ns on the K1 of commit 5edd839, 0.12 ns on the revised K1 with the bias held
+ideally). With XMCD the excursion is 19.8 and 18.5 mV, and the layout keeps t1 0.14 fF from
+ibias. The pulse bench with the bias held
+ideally gives -0.14 and -0.15 ns at tt, -0.32 and -0.33 ns at ss_cold and +0.12 and +0.15 ns at
+ff_hot, against -0.11 and -0.09, -0.28 and -0.27, and +0.15 and +0.20 ns with XMCD, so XMCD takes
+out most of this term. It costs no current and 100 um2 of gate in the bias row.
+
+The second mechanism is the input charge. With t1 following inp, XM1's gate-source capacitance is
+bootstrapped on a positive pulse, while XM2 gives up its channel charge as it turns off on a
+negative one. For steps of 0.3 V, inp takes 139 to 148 fF and inn 177 to 191 fF over the five
+corners (dc steps by hand during the revision), so the negative pulse sees the heavier filter
+node. Loaded, K1 gives -1.09 and -0.97 ns at tt, -1.17 and -1.08 ns at ss_cold, -0.78 and -0.57 ns
+at ss_hot, -1.32 and -1.26 ns at ff_cold and -0.92 and -0.73 ns at ff_hot. In the front end most of
+this is offset by the shared voff node. The charge that the input devices keep from the two filter
+nodes differs between the two polarities, and the difference returns through the rppd into voff,
+whose excursion shifts both K1 with opposite sign. With an ideal voff the pulse bench gives -0.97
+and -0.92 ns at tt, -1.22 and -1.22 ns at ss_cold and -0.75 and -0.51 ns at ff_hot, against -0.28
+to +0.20 ns with the reference cell. The offset depends on the impedance of voff and on the
+input charge, which change with the corner in different ways, and this is what is left in the
+table of doc/frontend.rst.
+
+The third mechanism is K1's own response. Buffered, the positive pulse comes out wider by 0.04 to
+0.14 ns over the five corners (0.05 to 0.21 ns on the K1 of commit 5edd839), mostly because the
+capacitance of t1 is charged through XM1 on a positive pulse only.
+
+With the revision the width difference on the extracted K1 is 0.01 to 0.35 ns and the lead
+difference at 50 ns edges 0.02 to 0.135 ns over the corners (doc/frontend.rst), against 0.04 to
+0.53 ns and 0.03 to 0.24 ns before on the same bench. The 0.08 ns of the error budget holds at every
+edge only at ss_hot, and these rows stay listed misses. Other changes were tried on the schematic
+and not kept (runs by hand of a four-slot pulse deck at ss_cold, tt and ff_hot, 10 and 50 ns edges). A
+capacitor from inp to x1 raised the difference to 0.19 to 1.3 ns (0.05 and 0.1 pF). The pair at 20
+/ 2 um or 5 / 8 um, the tail and threshold currents 1.5 times larger, XM3 at 1 or 8 um, loads half
+as long and a second-stage tail twice as large each left 0.37 to 1.4 ns between ss_cold and ff_hot,
+against 0.43 ns for the revised K1. Twice the tail and threshold current turned the sign at ss_cold
+but put every corner at 0.12 to 0.70 ns. An input charge that does not depend on the polarity,
+for example a complementary dummy pair on the inputs, or a voff whose impedance does not change
+with the corner, would take the second mechanism out, and neither is part of this revision.
 
 Offset
 ------
@@ -453,8 +519,7 @@ Measured figures
 ----------------
 
 The figures below are those of ``signoff run signoff/detector.toml`` on the extracted revised K1,
-with 30 samples at each corner, in the sign-off run of the revision (run in this session on the
-design commit, before the documents). vos_mv is the mean of V(inp) - V(inn) at the four trip points
+with 30 samples at each corner, in the CI run of commit ac39153 (fresh clone, empty HOME). vos_mv is the mean of V(inp) - V(inn) at the four trip points
 (two polarities, two flip states) and threshold_mv is half the difference between the flip states.
 
 .. list-table::
@@ -546,9 +611,9 @@ Delay
 The delay bench (benches/delay.sp) finds the trip point with flip low, then steps inp from 20 mV
 below to 20 mV above it and back, with 50 fF on out. The extracted revised K1 takes 25.7 ns for the
 rising output and 28.3 ns for the falling output at tt, and 23.6 to 32.6 ns over the four corners
-(rows k1_delay_rise and k1_delay_fall of the sign-off run of the revision), against 26.7 ns, 29.1 ns
+(rows k1_delay_rise and k1_delay_fall of the CI run of commit ac39153), against 26.7 ns, 29.1 ns
 and 24.1 to 33.2 ns for the K1 of commit 5edd839. The schematic gives 17.8 ns and 19.8 ns at tt
-(``signoff sim signoff/detector.toml delay --schematic --corner tt``, run in this session), against
+(``signoff sim signoff/detector.toml delay --schematic --corner tt``, run on commit ac39153), against
 18.1 ns and 20.1 ns before. The first output inverter was made smaller (0.8 / 0.6 and 1.2 / 0.5)
 when its devices were lengthened to the rated 0.6 and 0.5 um, so that it loads o2 no more than the
 0.45 um inverter did, because the delay is set by the second stage, whose folded branches carry

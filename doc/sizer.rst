@@ -160,7 +160,7 @@ gmid_pmos.png.
 The narrow fingers and the third drain voltage were added for K1's threshold sink XMOS (0.56 um by
 2 um, 2.2 V of drain voltage at tt). At the same bias a 0.56 um nmos finger carries 26% (tt), 60%
 (ff_cold) and 8% (ss_hot) more current per um than a 10 um finger, and XMOS carries 20% more at its
-drain voltage than at 0.3 V (ngspice dc sweeps of single devices, run in this session). The 10 um
+drain voltage than at 0.3 V (ngspice dc sweeps of single devices, run while the sizing library was written). The 10 um
 table alone predicted a threshold of 31.5 mV at ff_cold against 51.4 mV in the sign-off run.
 
 tests/test_gmid.py checks the tables at one point against a second simulation: the operating point
@@ -302,8 +302,10 @@ machines can share one study. The tests use SQLite files. A PostgreSQL URL needs
 driver, which the project does not pin, and was not run. The best trial is written as
 design/sizes.optimised.toml, never over design/sizes.toml, with the command in its first line.
 
-The study of design/sizes.optimised.toml (``make optimise``, run in this session) found its best
-trial at trial 961 of 1,000. Its figures beside those of design/sizes.toml:
+The study of design/sizes.optimised.toml (``make optimise``, run during the K1 revision on the
+revised design/sizes.toml) found its best trial at trial 922 of 1,000. The active area now counts
+XMCD and the lengthened logic devices, so the study ended on other sizes than the 961st trial of
+the first study. Its figures beside those of design/sizes.toml:
 
 .. list-table::
    :header-rows: 1
@@ -313,46 +315,45 @@ trial at trial 961 of 1,000. Its figures beside those of design/sizes.toml:
      - design/sizes.optimised.toml
    * - input pair XM1, XM2 (m = 2) and dummies
      - 10 / 4 um
-     - 9.05 / 3.55 um
+     - 8.9 / 3.55 um
    * - XM5, XM6 (two fingers)
      - 12 / 2 um
-     - 11.7 / 1.3 um
+     - 12.9 / 1.35 um
    * - XM9, XM10 (two fingers)
      - 12 / 4 um
-     - 5.25 / 1.95 um
+     - 4.75 / 1.75 um
    * - XM13, XM14
      - 5 / 5 um
-     - 2.95 / 4.6 um
+     - 3.7 / 3.15 um
    * - loads XR1, XR2
      - 0.5 / 58 um
-     - 0.5 / 59 um
+     - 0.5 / 64 um
    * - active area
-     - 673.0 um2
-     - 511.8 um2
+     - 774.8 um2
+     - 617.2 um2
    * - predicted offset sigma, tt and ss_hot
      - 1.304 mV, 1.359 mV
-     - 1.443 mV, 1.500 mV
-   * - offset sigma, 60 samples of the schematic at tt, seed 4242
-     - 1.567 mV
-     - 1.682 mV
+     - 1.445 mV, 1.497 mV
+   * - offset sigma, 60 samples of the schematic at tt, seed 4242 (CI run of commit ac39153)
+     - 1.275 mV
+     - 1.416 mV
    * - predicted threshold, tt to ss_hot
      - 46.2 to 54.6 mV
-     - 45.7 to 54.0 mV
+     - 46.0 to 54.3 mV
    * - delay for 20 mV of overdrive, rising and falling, schematic at tt
-     - 18.1 ns, 20.1 ns
-     - 13.6 ns, 15.4 ns
+     - 17.8 ns, 19.8 ns
+     - 13.0 ns, 14.2 ns
 
 design/sizes.toml does not adopt the optimised sizes. The study places the offset on its 1.5 mV
 bound at ss_hot, and the prediction reads 3% below the 200-sample runs of make mc-full, so the
 optimised K1 would exceed the 1.5 mV to which K1 is sized (finding R8) by about that much. The
-161 um2 of active area that it saves are under 2% of the drawn cell (9,403 um2), whose area is set
-by placement and routing, and the compaction to 4,000 um2 (finding R17) comes with the detector
-layout, where the sizes and the layout will change together. The delays were run with
-``signoff sim ... delay --schematic`` at each corner in this session. The optimised K1 is faster
-at every corner (12.4 to 15.8 ns rising against 16.8 to 20.8 ns).
+158 um2 of active area that it saves are 4% of the drawn cell (3,679 um2), whose area is set by
+placement and routing as much as by the gates. The delays at tt were run with ``signoff sim ...
+delay --schematic`` during the K1 revision on both netlists. The first study's optimised K1 was
+faster at every corner (12.4 to 15.8 ns rising against 16.8 to 20.8 ns, run on commit 74a1c8e).
 
 The gm/ID sweep of 14 tables took 6.1 s wall and 11.1 s CPU with eight processes, and 9.5 s wall
-and 10.6 s CPU with two (``python -m sizer gmid``, run in this session on an 8-core machine). The
+and 10.6 s CPU with two (``python -m sizer gmid``, run while the sizing library was written, on an 8-core machine). The
 study ran 1,000 trials in 47.9 s, 20.9 trials a second, and the copy to SQLite took the command to
 101 s wall (``python -m sizer optimise k1``, the same session and machine).
 
@@ -384,8 +385,8 @@ A sigma of 60 samples lies within -15% to +22% of the true sigma at 95% confiden
 with 59 degrees of freedom), and compare prints that band beside the line. Both 60-sample runs use
 the same seed, so the two sets of sizes see the same draws.
 
-The compare table of the CI run of commit df27cd0 (the sign-off figures are from the extracted
-layout, the offset runs from the schematic):
+The compare table of the CI run of commit ac39153, after the K1 revision (the sign-off figures are
+from the extracted layout, the offset runs from the schematic):
 
 .. list-table::
    :header-rows: 1
@@ -399,53 +400,55 @@ layout, the offset runs from the schematic):
    * - design
      - k1_current
      - tt, ss_hot, ff_cold
-     - 72.62, 72.62, 73.10 uA
-     - 73.89, 73.85, 74.46 uA
+     - 72.61, 72.62, 73.09 uA
+     - 73.88, 73.84, 74.44 uA
      - 0.983, 0.983, 0.982
    * - design
      - k1_threshold
      - tt, ss_hot, ff_cold
-     - 46.24, 54.59, 47.74 mV
-     - 46.76, 50.34, 51.41 mV
-     - 0.989, 1.085, 0.929
+     - 46.18, 54.56, 47.66 mV
+     - 46.66, 50.26, 51.27 mV
+     - 0.990, 1.085, 0.930
    * - design
      - k1_offset_sigma
      - tt
      - 1.304 mV
-     - 1.567 mV
-     - 0.832
+     - 1.275 mV
+     - 1.023
    * - optimised
      - k1_current
      - tt
-     - 71.22 uA
-     - 72.56 uA
+     - 71.8 uA
+     - 73.13 uA
      - 0.982
    * - optimised
      - k1_threshold
      - tt
-     - 45.72 mV
-     - 46.30 mV
-     - 0.987
+     - 45.96 mV
+     - 46.52 mV
+     - 0.988
    * - optimised
      - k1_offset_sigma
      - tt
-     - 1.443 mV
-     - 1.682 mV
-     - 0.858
+     - 1.445 mV
+     - 1.416 mV
+     - 1.020
 
 The threshold is the least certain prediction. The switch and the threshold sink are read without
 their body effect, so the sink's drain voltage comes out 0.3 to 0.4 V high (2.54 V against 2.19 V
-at tt), and the narrow-finger interpolation is coarse between 0.5 and 2 um. The offset lines sit
-17% and 14% below their 60-sample runs, which read high for this seed: the 200-sample runs of make
-mc-full put the same prediction 3% low.
+at tt), and the narrow-finger interpolation is coarse between 0.5 and 2 um. Before the revision the
+offset lines sat 17% and 14% below their 60-sample runs (1.567 and 1.682 mV, CI run of commit
+df27cd0). The revision added XMCD, which takes draws of its own and so changes every sample of the
+same seed, and the 60-sample runs now read 2% below the predictions. Both lie inside the band of a
+60-sample sigma.
 
-In that CI run the two 60-sample runs and the rest of make compare took 516 CPU-seconds (8.6
-CPU-minutes, about 4.2 CPU-seconds an offset run), against the 2 CPU-minutes at which the plan
-prices the offset prediction. The whole run took 34.2 CPU-minutes against the plan's 105.
+In the CI run of commit df27cd0 the two 60-sample runs and the rest of make compare took 516
+CPU-seconds (8.6 CPU-minutes, about 4.2 CPU-seconds an offset run), against the 2 CPU-minutes at
+which the plan prices the offset prediction, and 408 CPU-seconds in the CI run of commit ac39153.
 
 make mc-full repeats the offset comparison with 200 samples at tt, ss_hot and ff_cold (seed 5151),
-whose band is -9% to +11%. It is not run in CI, as it takes about 45 CPU-minutes. The run of this
-session gave:
+whose band is -9% to +11%. It is not run in CI, as it takes about 45 CPU-minutes. The run on the
+revised K1 (``make mc-full``, on commit ac39153) gave:
 
 .. list-table::
    :header-rows: 1
@@ -456,16 +459,19 @@ session gave:
      - Ratio
    * - tt
      - 1.304 mV
-     - 1.345 mV
+     - 1.346 mV
      - 0.969
    * - ss_hot
      - 1.359 mV
-     - 1.405 mV
-     - 0.967
+     - 1.412 mV
+     - 0.963
    * - ff_cold
      - 1.285 mV
      - 1.330 mV
      - 0.967
 
-The prediction reads 3% low at all three corners, well inside the 20%, and a 60-sample run with
+On the K1 of commit 74a1c8e the same run gave 1.345, 1.405 and 1.330 mV (ratios 0.969, 0.967 and
+0.967).
+
+The prediction reads 3 to 4% low at all three corners, well inside the 20%, and a 60-sample run with
 its band of -15% to +22% cannot resolve that difference.

@@ -98,8 +98,12 @@ def test_diffusion_comes_from_pcells(nominal):
     assert sum(name.startswith("ntap1") for name in names) == len(schematic_taps("ntap1")) == 1
 
 
-def test_ring_that_does_not_fit_is_refused(tmp_path, write_sizes):
-    sizes = write_sizes({"tap.ring.w": 31.2, "tap.ring.l": 0.8})
+@pytest.mark.parametrize("changes, message", [
+    ({"tap.ring.w": 31.2, "tap.ring.l": 0.8}, "does not fit the pair"),
+    ({"tap.lower.l": 20}, "tap.lower.l = 20 um is taller than the devices of row input"),
+])
+def test_taps_that_do_not_fit_are_refused(tmp_path, write_sizes, changes, message):
+    sizes = write_sizes(changes)
     (tmp_path / "design").mkdir()
     shutil.copy(sizes, tmp_path / "design" / "sizes.toml")
     (tmp_path / "netlist").mkdir()
@@ -108,21 +112,7 @@ def test_ring_that_does_not_fit_is_refused(tmp_path, write_sizes):
     result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=tmp_path,
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
-    assert "does not fit the pair" in result.stdout + result.stderr
-    assert not (tmp_path / "build" / "gds" / "k1.gds").exists()
-
-
-def test_tap_taller_than_its_row_is_refused(tmp_path, write_sizes):
-    sizes = write_sizes({"tap.lower.l": 20})
-    (tmp_path / "design").mkdir()
-    shutil.copy(sizes, tmp_path / "design" / "sizes.toml")
-    (tmp_path / "netlist").mkdir()
-    shutil.copy(netlist(tmp_path, sizes), tmp_path / "netlist" / "k1.spice")
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT), PDK="ihp-sg13g2")
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "k1.py")], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True, timeout=300)
-    assert result.returncode != 0
-    assert "tap.lower.l = 20 um is taller than the devices of row input" in result.stdout + result.stderr
+    assert message in result.stdout + result.stderr
     assert not (tmp_path / "build" / "gds" / "k1.gds").exists()
 
 
