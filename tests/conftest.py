@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from sizer import equations  # noqa: E402
+
 DELETE = object()
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -156,3 +158,8 @@ def run_deck(folder, bench, cells=None, instances=None, params=None):
                             timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
     return read_figures(result.stdout), result.stdout + result.stderr
 
+
+def ramp_width_ns(resistance, edge_ns, threshold=0.05, capacitance=1e-12):
+    """width of the exact ramp response of a 1 V edge into the differentiator at a threshold, in ns"""
+    return equations.pulse_width(resistance=resistance, capacitance=capacitance, swing=1.0,
+                                 rise_time=edge_ns * 1e-9, threshold=threshold) * 1e9

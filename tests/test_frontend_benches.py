@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from conftest import FRONT_END_STANDINS as STANDINS
-from conftest import ROOT, printed_values, read_figures, run_deck
+from conftest import ROOT, printed_values, ramp_width_ns, read_figures, run_deck
 from sizer import equations, mismatch
 
 K1_OFFSET = ROOT / "tests" / "cases" / "offset" / "k1_standin.spice"
@@ -102,11 +102,6 @@ def test_reference_quiet_window_settles_at_once(tmp_path):
 
 
 # pulse widths, heights and delays
-
-def ramp_width_ns(resistance, edge_ns, threshold=THRESHOLD):
-    return equations.pulse_width(resistance=resistance, capacitance=CAPACITANCE, swing=1.0,
-                                 rise_time=edge_ns * 1e-9, threshold=threshold) * 1e9
-
 
 def width_slope(resistance, edge_ns, threshold=THRESHOLD):
     """width per ns of edge between the base edge and the one 1 ns slower, as the bench takes it"""

@@ -1,12 +1,10 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from sizer import equations
+from conftest import ROOT, ramp_width_ns, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "study" / "ideal_bias.py"
 
 
@@ -62,17 +60,10 @@ def test_missing_netlist_fails(tmp_path):
 # and the buffered figures agree
 THRESHOLD = 0.05
 RESISTANCE = 16e3
-CAPACITANCE = 1e-12
 EDGES = (10, 25, 50, 100)
 
 
-def ramp_width_ns(edge_ns, threshold):
-    return equations.pulse_width(resistance=RESISTANCE, capacitance=CAPACITANCE, swing=1.0,
-                                 rise_time=edge_ns * 1e-9, threshold=threshold) * 1e9
-
-
 def polarity(tmp_path, instances):
-    from conftest import run_deck
     return run_deck(tmp_path, "k1_polarity.sp", instances=instances)
 
 
@@ -91,7 +82,7 @@ def test_width_difference_from_a_threshold_shift(tmp_path, shift):
     shifted = {"inn_shift": f"{shift}"}
     figures, log = polarity(tmp_path, {"Xneg_loaded": shifted, "Xneg_buffered": shifted})
     for edge in EDGES:
-        expected = ramp_width_ns(edge, THRESHOLD) - ramp_width_ns(edge, THRESHOLD + shift)
+        expected = ramp_width_ns(RESISTANCE, edge, THRESHOLD) - ramp_width_ns(RESISTANCE, edge, THRESHOLD + shift)
         # the stand-in's output crossing on the slow tail of a 10 ns pulse lands up to 0.07 ns off
         # with the bench's 1 ns steps, 2% of the difference
         for kind in ("loaded", "buffered"):
