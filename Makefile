@@ -43,11 +43,13 @@ signoff: venv tools netlist layout
 	signoff run signoff/detector.toml
 
 # sizing library. compare needs the sign-off run's figures (make signoff) and its own Monte
-# Carlo runs, which use a seed of their own
+# Carlo run, which uses a seed of its own. mc-full gives each corner a seed of its own, so that
+# its three corners are three confirmations and not one
 COMPARE_SEED := 4242
 COMPARE_SAMPLES := 60
 MC_FULL_SAMPLES := 200
-MC_FULL_SEED := 5151
+MC_FULL_SEEDS := tt:5151 ss_hot:6262 ff_cold:7373
+SIGNOFF_VALUES := build/signoff/detector/spec/values.csv
 JOBS ?= $(shell nproc)
 
 gmid: venv
@@ -69,24 +71,38 @@ compare-optimised: venv
 	signoff sim signoff/k1_optimised.toml offset --schematic --corner tt --samples $(COMPARE_SAMPLES) \
 		--seed $(COMPARE_SEED) --out build/compare/optimised_tt -j $(JOBS)
 
-# both tables are printed whatever the first one gives
-compare: predict compare-offset compare-optimised
+# the slopes take K1's ramp delays and the filter node capacitance from the sign-off run. the
+# pair slopes are compared on their own and fail the target only once signoff/pending no longer
+# lists their proof. both tables are printed whatever the first one gives
+PAIR_FIGURES := pair_slope_10,pair_slope_50,pair_slope_100
+PAIR_PROOF := unbuilt:proof:slope_prediction
+
+compare: gmid compare-offset
+	$(PYTHON) -m sizer predict --verbose --slopes $(SIGNOFF_VALUES)
 	@status=0; \
-	$(PYTHON) -m sizer compare || status=1; \
-	$(PYTHON) -m sizer compare --label optimised --predictions build/predict/k1_optimised.csv \
-		--signoff build/compare/optimised_tt/spec/values.csv --corners tt \
-		--offset build/compare/optimised_tt/spec/values.csv || status=1; \
+	$(PYTHON) -m sizer compare --signoff $(SIGNOFF_VALUES) --figures k1_current,k1_threshold,charge_slope \
+		|| status=1; \
+	$(PYTHON) -m sizer compare --signoff $(SIGNOFF_VALUES) --figures $(PAIR_FIGURES) \
+		--offset '' --pending $(PAIR_PROOF) || status=1; \
 	exit $$status
 
-# outside CI: the offset prediction against 200 samples at tt and the two extreme corners
-mc-full: predict netlist
-	for corner in tt ss_hot ff_cold; do \
+# outside CI: the offset prediction against 200 samples at tt and the two extreme corners, and the
+# optimised sizes against their own 60-sample run at tt. both tables are printed whatever the
+# first one gives
+mc-full: predict netlist compare-optimised
+	for run in $(MC_FULL_SEEDS); do \
+		corner=$${run%%:*}; seed=$${run##*:}; \
 		signoff sim signoff/detector.toml offset --schematic --corner $$corner --samples $(MC_FULL_SAMPLES) \
-			--seed $(MC_FULL_SEED) --out build/mc_full/offset_$$corner -j $(JOBS) || exit 1; \
+			--seed $$seed --out build/mc_full/offset_$$corner -j $(JOBS) || exit 1; \
 	done
+	@status=0; \
 	$(PYTHON) -m sizer compare --label design --signoff "" --samples $(MC_FULL_SAMPLES) \
 		--offset build/mc_full/offset_tt/spec/values.csv --offset build/mc_full/offset_ss_hot/spec/values.csv \
-		--offset build/mc_full/offset_ff_cold/spec/values.csv
+		--offset build/mc_full/offset_ff_cold/spec/values.csv || status=1; \
+	$(PYTHON) -m sizer compare --label optimised --predictions build/predict/k1_optimised.csv \
+		--signoff build/compare/optimised_tt/spec/values.csv --figures k1_current,k1_threshold --corners tt \
+		--offset build/compare/optimised_tt/spec/values.csv || status=1; \
+	exit $$status
 
 # outside CI: the pulse bench with the filter nodes buffered ideally and ideal selectors around the
 # K1 schematic, the least width difference that followers after the selectors could give

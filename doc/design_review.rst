@@ -54,8 +54,9 @@ Findings of the plan review
      - medium
      - Both pairs are cleared at reset and at pd release, and the pair bookkeeping restarts with
        swap 0.
-     - Steps 8 and 9: sequencer test of clear after pd, loop bench started with charged
-       capacitors. Not built yet.
+     - Step 5: the charge circuit holds both pairs cleared while pd is asserted (tests/test_charge.py,
+       and the charge bench starts from pd). Steps 8 and 9: sequencer test of clear after pd, loop
+       bench started with charged capacitors. Not built yet.
    * - R5
      - The emission comparison included the acquisition, where the 16-code first step makes the
        trimmed spectrum worse.
@@ -119,15 +120,18 @@ Findings of the plan review
      - high
      - enable input from the protocol controller, seen output, pairs within 20 us, otherwise both
        updates skipped and the pair cleared.
-     - Step 8: sequencer tests for a missing edge, a disabled measurement and a late second
-       measurement. Step 9: loop bench with a stuck bus. Not built yet.
+     - Step 5: charge bench, change of a held pair difference over 20 us (charge_hold_change
+       row, doc/backend.rst). Step 8: sequencer tests for a missing edge, a disabled measurement and
+       a late second measurement. Step 9: loop bench with a stuck bus. Not built yet.
    * - R13
      - 12 uA into 1 pF accumulates 2.70 V at 100 ns edges, past the headroom of the cascoded
        source at ss and -40 C.
      - medium
      - 6 uA per 1 pF, so a pair ends at 1.35 V.
-     - Step 6: capacitor_slope row at 100 ns edges and ss_cold. Step 5: sizer compare of the
-       slope within 20%. Not built yet.
+     - Step 5: charge bench, charge per ns of width (charge_slope) and its loss at the top of the
+       range (charge_top_loss) at five corners, and sizer compare of the charge slope within 20%
+       at tt, ss_hot and ff_cold (doc/backend.rst). Step 6: capacitor_slope row at 100 ns edges and
+       ss_cold. Not built yet.
    * - R14
      - loop_yield had no Monte Carlo at ss_cold, and sf and fs only a nominal run.
      - medium
@@ -248,7 +252,8 @@ Findings of the review after K1
      - 60 samples at tt in CI with their +-18% band, 200 samples in make mc-full.
      - make compare in .ci/run: the offset prediction against 60 samples at tt, with the band of
        -15% to +22% printed beside it (doc/sizer.rst). make mc-full, outside CI: 200 samples at
-       tt, ss_hot and ff_cold, 0.963 to 0.969 of the simulated sigma on the revised K1 (doc/sizer.rst).
+       tt, ss_hot and ff_cold, each corner with a seed of its own, 0.942 to 0.997 of the simulated
+       sigma with the mended load term (doc/sizer.rst).
    * - R20
      - The threshold follows iref as its square root, so an iref 8% low or 12% high takes it out
        of 45 to 55 mV, while every bench feeds an ideal 10 uA.
@@ -319,5 +324,7 @@ Findings of the review after the front end
        to 135 ns, so a pair ends at up to 1.71 V.
      - low
      - Pair end 1.71 V in the plan, and the charge bench tests 1.75 V at ss_cold and 3.0 V.
-     - pulse.width_100_ns of the pulse bench gives the widths. Step 5: charge bench headroom case.
-       Not built yet.
+     - pulse.width_100_ns of the pulse bench gives the widths. Step 5: charge bench headroom case,
+       a pair filled to at least 1.75 V at ss_cold and 3.0 V (charge_top_end_ss_cold) with its slope
+       loss (charge_top_loss, doc/backend.rst); the pair bench prints the highest capacitor of a
+       pair at 100 ns edges (pair_top).

@@ -341,10 +341,14 @@ The cascodes, the switches and the threshold current add nothing to the offset, 
 figure is the mean over both flip states, in which the same XMOS current flows.
 
 ``python -m sizer predict`` makes the same calculation from the gm/ID tables at each corner
-(doc/sizer.rst). It gives 1.304 mV at tt and 1.27 to 1.36 mV over the four corners, where the
-current-factor term of the pair also holds the kit's 3 nm width and length draws.
+(doc/sizer.rst), where the current-factor term of the pair also holds the kit's 3 nm width and
+length draws. Its load term takes the load current (tail + threshold current) / 2 over the pair's
+effective gm, 2 g1 g2 / (g1 + g2), as the sensitivity of the trip point to a load change in a
+second simulation does (doc/sizer.rst), and A1 goes with the effective gm. It gives 1.343 mV at tt
+and 1.31 to 1.41 mV over the four corners (1.304 mV and 1.27 to 1.36 mV with the earlier load term,
+which took half the tail current over the mean gm).
 
-The predicted 1.30 mV meets the design target of 1.5 mV, which leaves room for a 30-sample sigma
+The predicted 1.34 mV meets the design target of 1.5 mV, which leaves room for a 30-sample sigma
 that reads up to 1.28 times low against the limit of 2.0 mV. The second stage was enlarged to reach
 it. With XM5 and XM6 at 6 / 2, XM9 and XM10 at 4 / 2 and XM13 and XM14 at 4 / 4 the same calculation
 gave 1.40 mV, a 100-sample schematic run at tt read 1.50 mV, and the extracted layout read 1.67 to

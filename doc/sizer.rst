@@ -5,17 +5,20 @@ The package sizer sizes the detector's blocks. Its design equations come from Ad
 the slew rates in the CAN bus (sections 6 to 8), its device data from gm/ID tables that ngspice
 sweeps from the kit's models, and its mismatch data from the kit's own mismatch libraries. From
 these it predicts a block's figures at each corner, searches sizes against the predictions with
-optuna, and holds every prediction against an ngspice simulation of the same sizes. K1 is the block
-that it predicts today. The charge circuit's slope and the detector's current follow with those
-blocks.
+optuna, and holds every prediction against an ngspice simulation of the same sizes. It predicts
+K1's offset, threshold and current, the slope of the charge circuit and the slope of the accumulated
+pair behind the front end and K1. The prediction of the detector's current will follow once the
+detector is built.
 
 Equations
 ---------
 
 sizer/equations.py holds each equation as a sympy expression (the dictionary ``EQUATIONS``, whose
 symbols ``SYMBOLS`` maps to the keyword arguments) and as a plain function on floats for loops. The
-functions take keyword arguments in SI units, except the transistor sizes in um, and refuse a zero,
-negative, infinite or non-numeric argument with ValueError.
+functions take keyword arguments in SI units, except the transistor sizes in um. They refuse a
+negative, infinite or non-numeric argument with ValueError. A zero is refused as well, except where
+the equation allows one (a charge time, a sigma or coefficient, the node capacitance and the fixed
+delay).
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +60,31 @@ negative, infinite or non-numeric argument with ValueError.
    * - rise_time_gain
      - capacitor voltage per ns of rise time
      - section 8
+   * - charge_slope
+     - I / C, the capacitor voltage per unit of charge time
+     - eq. 6.33
+   * - loaded_width_slope
+     - change of pulse width with rise time when the filter node also carries C_n to ground, which
+       makes the time constant R (C + C_n) and leaves the plateau at R C V / t
+     - section 6.2.1, with C_n
+   * - rise_crossing_slope
+     - (R C V / t - V_thr) / (R (C + C_n)), the slope of that pulse where it rises through the
+       threshold
+     - section 6.2.1, with C_n
+   * - ramp_delay
+     - t_0 + sqrt(2 A / s), the delay of a comparator that trips once its overdrive has integrated
+       to A after the crossing of a ramp of slope s
+     - section Slope predictions
+   * - delayed_width_slope
+     - loaded_width_slope less the change of ramp_delay at the rising crossing
+     - section Slope predictions
+
+The loaded functions refuse a threshold at or above the pulse height R C V / t (1 - exp(-t / (R (C +
+C_n)))). tests/test_equations.py holds loaded_width_slope against a numerical integration of the
+loaded node within 0.0002 ns per ns at 10, 50 and 100 ns edges with C_n of 0 and 0.2 pF, and with
+C_n of 0 it gives the slope of pulse_width. The crossing slope agrees with the integration within
+0.001%, and delayed_width_slope is loaded_width_slope less the change of ramp_delay taken by finite
+differences.
 
 tests/test_equations.py recomputes the reference's values first, each to the digits that the
 reference prints, and then the plan's values.
@@ -186,7 +214,12 @@ gate voltage of XMPB, and through it the folded sources XM9 and XM10. The cascod
 at 0.3 V, the two pairs at vdd/2. XMOS is read at its drain voltage, which is vdd less the gate
 voltage that the steering switch needs to carry the threshold current, and at most the load node.
 At the trip point the input pair carries (tail + threshold current) / 2 and (tail - threshold
-current) / 2, and its gm is the mean of the two. Each device is read at its own finger width.
+current) / 2, and each load carries (tail + threshold current) / 2. Each device is read at its own
+finger width. A small input difference moves equal and opposite currents through XM1 and XM2, and
+the first stage sees their transconductances g1 and g2 in series, gm_eff = 2 g1 g2 / (g1 + g2). The
+threshold spans the whole current step between the two devices and is predicted with the mean of
+g1 and g2. With gm_eff the threshold would read 55.3 mV at ss_hot, outside the optimiser's band of
+45 to 55 mV, and design/sizes.toml itself would be infeasible.
 
 .. list-table::
    :header-rows: 1
@@ -196,15 +229,17 @@ current) / 2, and its gm is the mean of the two. Each device is read at its own 
    * - k1_current
      - reference + pmos bias branch + first-stage tail + threshold current + 2 x folded source
    * - k1_threshold
-     - threshold current / pair gm
+     - threshold current / ((g1 + g2) / 2)
    * - k1_offset_sigma
      - root sum of squares of the first-stage terms and of the second-stage terms divided by
-       A1 = pair gm x load resistance (eq. 6.26)
+       A1 = gm_eff x load resistance (eq. 6.26)
 
-The first-stage terms are the pair's threshold mismatch, its current-factor mismatch times I/gm
-and the loads' mismatch times I/gm. The second-stage terms are the threshold and current-factor
-mismatch of XM5/XM6, of XM9/XM10 (times gm9/gm5) and of XM13/XM14 (times gm13/gm5). The
-coefficients are read from the kit under PDK_ROOT, and a missing file or coefficient stops the
+The first-stage terms are the pair's threshold mismatch, its current-factor mismatch and the loads'
+mismatch. The current factor of each device moves the trip point by its own I/g, and the pair's
+current-factor term is sqrt((I1/g1)^2 + (I2/g2)^2) / sqrt(2) times the pair sigma. The load term is
+I_load / gm_eff times the rppd pair sigma. The second-stage terms are the threshold and
+current-factor mismatch of XM5/XM6, of XM9/XM10 (times gm9/gm5) and of XM13/XM14 (times gm13/gm5).
+The coefficients are read from the kit under PDK_ROOT, and a missing file or coefficient stops the
 command (tests/test_mismatch.py states the values it reads).
 
 .. list-table::
@@ -227,8 +262,8 @@ command (tests/test_mismatch.py states the values it reads).
 The 3 nm width and length draws of the sg13_hv devices are absolute, one draw per instance, and
 they are added to the current-factor mismatch. For K1's pair (10 um by 4 um) the length draw adds
 more than the area term, and the current-factor part of the offset grows from 0.092 mV in the hand
-calculation of doc/k1.rst to 0.165 mV. For K1's loads (0.5 um by 58 um, one bend) the library gives
-a pair mismatch of 0.379%, against 0.39% from 200 draws of the kit's model (doc/k1.rst).
+calculation of doc/k1.rst to 0.164 mV at tt. For K1's loads (0.5 um by 58 um, one bend) the library
+gives a pair mismatch of 0.379%, against 0.39% from 200 draws of the kit's model (doc/k1.rst).
 
 The operating point at tt against the schematic's (doc/k1.rst, section Offset):
 
@@ -247,9 +282,9 @@ The operating point at tt against the schematic's (doc/k1.rst, section Offset):
    * - gm of XM1, XM2
      - 94.3 uS, 73.8 uS
      - 94.8 uS, 74.0 uS
-   * - A1
-     - 5.04
-     - 5.02
+   * - A1 = gm_eff x load resistance
+     - 4.97
+     - 4.95
    * - folded source
      - 14.37 uA
      - 15.15 uA
@@ -257,8 +292,196 @@ The operating point at tt against the schematic's (doc/k1.rst, section Offset):
      - 59.8 uS, 36.0 uS, 38.2 uS
      - 61.9 uS, 46.3 uS, 42.8 uS
 
-gm9 reads 22% low because XM9 sits at 0.41 V against the 0.3 V of the table, close to the edge of
-saturation, where gm/ID changes fast with drain voltage. Its term is 0.11 mV of the 1.30 mV.
+The operating point's A1 is 83.1 uS of gm_eff, from its gm of XM1 and XM2, times the 59.5 kOhm load
+of doc/k1.rst. The 5.02 of doc/k1.rst takes the mean gm of the pair. gm9 reads 22% low because XM9
+sits at 0.41 V against the 0.3 V of the table, close to the edge of saturation, where gm/ID changes
+fast with drain voltage. Its term is 0.11 mV of the 1.34 mV.
+
+The load term is checked against a second simulation in tests/test_predict.py. The K1 schematic at
+tt is run with XR1 1% longer and 1% shorter, each XR1 is read back as its voltage over its current,
+and dc sweeps find the trip points. The trip point moves by 142.2 mV per unit of dR/R. The present
+term predicts 144.2 mV and the earlier one, Itail / 2 over the mean of g1 and g2, predicted
+118.9 mV. The test holds the prediction within 5% of the simulation and shows that the earlier
+term falls outside. The same test takes I_load / gm_eff from the simulated operating point and
+holds it within 2%. With the rppd pair sigma of 0.379% the simulated shift is a load term of
+0.539 mV at tt.
+
+The load term and the offset sigma that sizer predict gives for design/sizes.toml, with the earlier
+terms (commit ac39153) and with the present ones (commit 8464c26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load term, earlier
+     - Load term, present
+     - Offset sigma, earlier
+     - Offset sigma, present
+   * - tt
+     - 0.450 mV
+     - 0.546 mV
+     - 1.304 mV
+     - 1.343 mV
+   * - ss_hot
+     - 0.554 mV
+     - 0.666 mV
+     - 1.359 mV
+     - 1.411 mV
+   * - ff_cold
+     - 0.396 mV
+     - 0.496 mV
+     - 1.285 mV
+     - 1.324 mV
+   * - ss_cold
+     - 0.416 mV
+     - 0.520 mV
+     - 1.267 mV
+     - 1.307 mV
+
+With the earlier terms A1 was 5.04 at tt and the pair's current-factor term 0.165 mV.
+
+Slope predictions
+-----------------
+
+``python -m sizer predict --slopes VALUES`` adds the rows charge_slope, pair_slope_10, pair_slope_50
+and pair_slope_100 (mV/ns) to build/predict/k1.csv, at the corners of their rows in
+signoff/charge.toml and signoff/pair.toml. VALUES is the values.csv of a sign-off run, from which
+K1's ramp delays and the filter node capacitance are read. Without a file name ``--slopes`` reads
+build/signoff/detector/spec/values.csv, and make compare passes that file. ``--verbose`` prints the
+charge current and capacitor, the filter, K1's threshold and ramp delay, the voff follower and, for
+each edge, the crossing slope, the width slopes and the voff share.
+
+charge_slope is I / C of one charge path. The 10 uA reference is copied through the nmos mirror and
+the charge source of the bias mirror, each by its W m / L, which gives 10 uA x (mna/mnr = 5/5) x
+(mpch/mpr = 3/5) = 6 uA. C is the cap_cmim square of charge.design.capacitance_pf, drawn as
+frontend.square_cap draws it, at the corner's cap corner. The charge slope is then 6.001 mV/ns at
+tt, 5.457 mV/ns at the ss corners and 6.664 mV/ns at the ff corners (CI run of commit 8464c26).
+
+The pair slope is the growth of the pair difference, canh less canl, per ns of canh rise time.
+Each capacitor holds one pulse of each path, which gives::
+
+   pair slope = 2 x (I / C) x K1's width slope x voff share
+
+K1's width slope is the change of the width of K1's output pulse per ns of rise time
+(delayed_width_slope) for the pulse of one filter node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - pulse height
+     - R C V / Tr, with V the 1 V swing and Tr the rise time, R the derived rppd at the corner's res
+       corner and temperature, and C the derived cap_cmim at its cap corner
+   * - time constant
+     - R (C + C_n), with C_n the filter node capacitance pulse.node_pf of the sign-off run (about
+       0.2 pF)
+   * - threshold
+     - K1's predicted threshold at the corner
+   * - rising delay
+     - t0 + sqrt(2 A / s), with s the slope of the pulse where it crosses the threshold
+
+K1 acts as an integrating comparator. It trips once its overdrive has integrated to A after the
+crossing, and its delay grows as the pulse flattens with slower edges. t0 and A are fitted by least
+squares at each corner to the delay bench's ramp figures delay.ramp_rise_4_ns to
+delay.ramp_rise_128_ns (4, 8, 16, 32, 64 and 128 mV/ns). The fit fails on fewer than three ramps,
+on ramps of a single slope and on a delay that does not grow as the ramp slows. The falling
+crossing has the slope threshold / (R (C + C_n)) for every edge, and its delay does not move the
+width slope. The fits to the extracted K1 (CI run of commit 8464c26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t0
+     - A
+     - Worst residual
+   * - tt
+     - 13.64 ns
+     - 145 mV ns
+     - 0.11 ns
+   * - ss_hot
+     - 14.69 ns
+     - 206 mV ns
+     - 0.09 ns
+   * - ff_cold
+     - 13.30 ns
+     - 116 mV ns
+     - 0.14 ns
+   * - ss_cold
+     - 12.84 ns
+     - 135 mV ns
+     - 0.19 ns
+   * - ff_hot
+     - 15.18 ns
+     - 190 mV ns
+     - 0.07 ns
+
+tests/test_slope_bench.py runs the delay bench on an integrating stand-in
+(tests/cases/slope/k1_integrator.spice), whose ramp delays follow t0 + sqrt(2 A / s) within
+0.05 ns.
+
+The voff share accounts for voff moving with the pulses. With only canh slower, the two filter
+currents no longer cancel at voff, and C dVSYM/dt flows into voff, whose impedance is not small
+against R. A slower canh then widens the canh pulse less than with voff held, and it widens the canl
+pulse as well. The pair bench and this finding are described in doc/backend.rst, section Accumulated
+pair. sizer/slope.py models the two filter nodes chf and clf and voff as a linear network
+(FrontEnd). Each filter node carries C + C_n and returns through R into voff, and voff is held by
+the follower's transconductance and its capacitance to ground:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - follower transconductance
+     - gm of reference.mos.msf from the pmos gm/ID table at its bias of 10 uA x (mna/mnr) x
+       (mpsf/mpr) and 1.6 V of drain-source voltage, 69.9 uS at tt (CI run of commit 8464c26)
+   * - voff capacitance
+     - cap_cmim of reference.design.decoupling_pf at the corner's cap corner, plus C_n for each of
+       the two K1 inputs that the selectors tie to voff
+
+FrontEnd solves the three nodes in closed form, from the eigenvalues of the network, and finds
+where each pulse crosses the threshold with an ideal comparator. The share is the change of the
+canh width less the canl width over the change of the canh width with voff held, for canh 1 ns
+slower than canl. The shares in the CI run of commit 8464c26:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 ns edges
+     - 50 ns edges
+     - 100 ns edges
+   * - tt
+     - 0.287
+     - 0.286
+     - 0.348
+   * - ss_hot
+     - 0.211
+     - 0.231
+     - 0.302
+   * - ff_cold
+     - 0.293
+     - 0.304
+     - 0.404
+
+Without the voff share the pair slope at tt would read 4.7, 6.9 and 8.2 mV/ns at 10, 50 and 100 ns
+edges.
+
+FrontEnd is checked against a second simulation in tests/test_slope_bench.py. An ngspice deck of the
+same ideal network (tests/cases/slope/voff_front_end.spice) is run at tt with 50 ns edges and at
+ss_hot with 10 ns edges, with equal edges and with canh 1 ns slower. FrontEnd.widths agrees with
+the deck within 0.0001 ns, and the test holds it to 0.01 ns. Models with twice or half the voff
+coupling, with its sign swapped, with twice the follower conductance or with half the voff
+capacitance fail the test. The deck prints the widths to 0.0001 ns, and a run at 1 ps steps and
+reltol 1e-7 printed the same widths at 10 and 50 ns edges. tests/test_slope.py recomputes the
+charge slope and the width slopes of a 16 kOhm, 1 pF filter at 50 ns edges by hand, and checks that
+a held voff leaves a share of 1 and that a stiffer voff leaves a larger share.
+
+The voff share is taken at the filter node and multiplied by K1's width slope. This approximation
+fails at 10 ns edges, where the measured pair slope is small, and the prediction misses there at
+every compared corner (section Compare).
 
 Optimiser
 ---------
@@ -331,7 +554,7 @@ the first study. Its figures beside those of design/sizes.toml:
    * - active area
      - 774.8 um2
      - 617.2 um2
-   * - predicted offset sigma, tt and ss_hot
+   * - predicted offset sigma, tt and ss_hot, earlier load term
      - 1.304 mV, 1.359 mV
      - 1.445 mV, 1.497 mV
    * - offset sigma, 60 samples of the schematic at tt, seed 4242 (CI run of commit ac39153)
@@ -344,13 +567,15 @@ the first study. Its figures beside those of design/sizes.toml:
      - 17.8 ns, 19.8 ns
      - 13.0 ns, 14.2 ns
 
-design/sizes.toml does not adopt the optimised sizes. The study places the offset on its 1.5 mV
-bound at ss_hot, and the prediction reads 3% below the 200-sample runs of make mc-full, so the
-optimised K1 would exceed the 1.5 mV to which K1 is sized (finding R8) by about that much. The
-158 um2 of active area that it saves are 4% of the drawn cell (3,679 um2), whose area is set by
-placement and routing as much as by the gates. The delays at tt were run with ``signoff sim ...
-delay --schematic`` during the K1 revision on both netlists. The first study's optimised K1 was
-faster at every corner (12.4 to 15.8 ns rising against 16.8 to 20.8 ns, run on commit 74a1c8e).
+design/sizes.toml does not adopt the optimised sizes. The study and its predictions precede the
+present load term (section Predictions). The study placed the offset on its 1.5 mV bound at ss_hot
+with the earlier load term, which reads 4% below the present one at ss_hot for design/sizes.toml,
+and the present prediction reads 2% below the 200-sample run at ss_hot (section Compare). The
+optimised K1 would therefore exceed the 1.5 mV to which K1 is sized (finding R8). The 158 um2 of
+active area that it saves are 4% of the drawn cell (3,679 um2), whose area is set by placement and
+routing as much as by the gates. The delays at tt were run with ``signoff sim ... delay
+--schematic`` during the K1 revision on both netlists. The first study's optimised K1 was faster at
+every corner (12.4 to 15.8 ns rising against 16.8 to 20.8 ns, run on commit 74a1c8e).
 
 The gm/ID sweep of 14 tables took 6.1 s wall and 11.1 s CPU with eight processes, and 9.5 s wall
 and 10.6 s CPU with two (``python -m sizer gmid``, run while the sizing library was written, on an 8-core machine). The
@@ -363,92 +588,113 @@ Compare
 ``python -m sizer compare`` holds each prediction against its simulated value and prints one line
 per figure and corner with the prediction, the simulation, their ratio and the verdict. A
 difference above 20%, a missing file, corner or figure, a garbled row, a unit that differs or a
-Monte Carlo run with another sample count exits with status 1. make compare holds:
+Monte Carlo run with another sample count exits with status 1. With ``--pending KEY`` the misses
+are printed with a PENDING line and the exit status is 0 while the pending list (signoff/pending,
+or the file of ``--pending-list``) holds a row of that key. Once the row is gone, the misses fail
+the command. A pending list that cannot be read fails it as well.
+
+make compare runs in CI after the sign-off run. It runs gmid and compare-offset (60 samples of the
+K1 schematic at tt, seed 4242), then ``sizer predict --verbose --slopes`` with the sign-off run's
+build/signoff/detector/spec/values.csv, and then two calls of sizer compare on design/sizes.toml.
+The second call runs and prints its lines whatever the first one gives.
 
 .. list-table::
    :header-rows: 1
 
-   * - Sizes
+   * - Call
      - Figures and corners
      - Simulation
-   * - design/sizes.toml
-     - k1_current and k1_threshold at tt, ss_hot and ff_cold
-     - the sign-off run's extracted figures (build/signoff/detector/spec/values.csv)
-   * - design/sizes.toml
+   * - first
+     - k1_current, k1_threshold and charge_slope at tt, ss_hot and ff_cold
+     - the sign-off run's figures
+   * - first
      - k1_offset_sigma at tt
      - 60 samples of the schematic at tt, seed 4242 (make compare-offset)
-   * - design/sizes.optimised.toml
-     - k1_current, k1_threshold and k1_offset_sigma at tt
-     - 60 samples of its schematic at tt, seed 4242 (make compare-optimised)
+   * - second, with ``--pending unbuilt:proof:slope_prediction``
+     - pair_slope_10, pair_slope_50 and pair_slope_100 at tt, ss_hot and ff_cold
+     - the pair bench of the sign-off run
 
-A sigma of 60 samples lies within -15% to +22% of the true sigma at 95% confidence (chi-square
-with 59 degrees of freedom), and compare prints that band beside the line. Both 60-sample runs use
-the same seed, so the two sets of sizes see the same draws.
+The optimised sizes are compared in make mc-full and no longer in CI. A sigma of 60 samples lies
+within -15% to +22% of the true sigma at 95% confidence (chi-square with 59 degrees of freedom), and
+compare prints that band beside the line.
 
-The compare table of the CI run of commit ac39153, after the K1 revision (the sign-off figures are
-from the extracted layout, the offset runs from the schematic):
+The compare table of the CI run of commit 8464c26 (K1's sign-off figures are from the extracted
+layout, the offset run from the schematic):
 
 .. list-table::
    :header-rows: 1
 
-   * - Sizes
-     - Figure
+   * - Figure
      - Corner
      - Predicted
      - Simulated
      - Ratio
-   * - design
-     - k1_current
+   * - k1_current
      - tt, ss_hot, ff_cold
      - 72.61, 72.62, 73.09 uA
      - 73.88, 73.84, 74.44 uA
      - 0.983, 0.983, 0.982
-   * - design
-     - k1_threshold
+   * - k1_threshold
      - tt, ss_hot, ff_cold
      - 46.18, 54.56, 47.66 mV
      - 46.66, 50.26, 51.27 mV
      - 0.990, 1.085, 0.930
-   * - design
-     - k1_offset_sigma
+   * - charge_slope
+     - tt, ss_hot, ff_cold
+     - 6.001, 5.457, 6.664 mV/ns
+     - 5.946, 5.411, 6.603 mV/ns
+     - 1.009, 1.009, 1.009
+   * - k1_offset_sigma
      - tt
-     - 1.304 mV
+     - 1.343 mV
      - 1.275 mV
-     - 1.023
-   * - optimised
-     - k1_current
-     - tt
-     - 71.8 uA
-     - 73.13 uA
-     - 0.982
-   * - optimised
-     - k1_threshold
-     - tt
-     - 45.96 mV
-     - 46.52 mV
-     - 0.988
-   * - optimised
-     - k1_offset_sigma
-     - tt
-     - 1.445 mV
-     - 1.416 mV
-     - 1.020
+     - 1.053
+   * - pair_slope_10
+     - tt, ss_hot, ff_cold
+     - 1.337, 0.8161, 1.576 mV/ns
+     - 1.042, 0.2507, 1.049 mV/ns
+     - 1.282, 3.255, 1.502 (three misses)
+   * - pair_slope_50
+     - tt, ss_hot, ff_cold
+     - 1.983, 1.333, 2.458 mV/ns
+     - 1.974, 1.222, 2.154 mV/ns
+     - 1.005, 1.091, 1.141
+   * - pair_slope_100
+     - tt, ss_hot, ff_cold
+     - 2.865, 2.092, 3.759 mV/ns
+     - 2.538, 1.749, 3.007 mV/ns
+     - 1.129, 1.196, 1.250 (ff_cold misses)
 
-The threshold is the least certain prediction. The switch and the threshold sink are read without
-their body effect, so the sink's drain voltage comes out 0.3 to 0.4 V high (2.54 V against 2.19 V
-at tt), and the narrow-finger interpolation is coarse between 0.5 and 2 um. Before the revision the
-offset lines sat 17% and 14% below their 60-sample runs (1.567 and 1.682 mV, CI run of commit
-df27cd0). The revision added XMCD, which takes draws of its own and so changes every sample of the
-same seed, and the 60-sample runs now read 2% below the predictions. Both lie inside the band of a
-60-sample sigma.
+The pair slopes miss at 10 ns edges at every corner and at 100 ns edges at ff_cold. These misses do
+not fail make compare while signoff/pending lists unbuilt:proof:slope_prediction.
 
-In the CI run of commit df27cd0 the two 60-sample runs and the rest of make compare took 516
-CPU-seconds (8.6 CPU-minutes, about 4.2 CPU-seconds an offset run), against the 2 CPU-minutes at
-which the plan prices the offset prediction, and 408 CPU-seconds in the CI run of commit ac39153.
+The threshold is the least certain of K1's predictions. The switch and the threshold sink are read
+without their body effect, so the sink's drain voltage comes out 0.3 to 0.4 V high (2.54 V against
+2.19 V at tt), and the narrow-finger interpolation is coarse between 0.5 and 2 um.
 
-make mc-full repeats the offset comparison with 200 samples at tt, ss_hot and ff_cold (seed 5151),
-whose band is -9% to +11%. It is not run in CI, as it takes about 45 CPU-minutes. The run on the
-revised K1 (``make mc-full``, on commit ac39153) gave:
+The 60-sample run read the same 1.275 mV in the CI run of commit ac39153, because the K1 schematic
+and the seed are unchanged since, and the ratio moved from 1.023 to 1.053 with the present load
+term. It lies inside the band of a 60-sample sigma. Before the K1 revision the offset lines of
+design/sizes.toml and design/sizes.optimised.toml sat 17% and 14% below their 60-sample runs (1.567
+and 1.682 mV, CI run of commit df27cd0). The revision added XMCD, which takes draws of its own and
+changes every sample of the same seed. In the CI run of commit ac39153, the last that compared the
+optimised sizes, their current read 71.8 against 73.13 uA (0.982) and their threshold 45.96 against
+46.52 mV (0.988) at tt.
+
+make compare took 52 s wall and 210 CPU-seconds in the CI run of commit 8464c26. It took 408
+CPU-seconds in the CI run of commit ac39153, which also ran the optimised sizes, and 516
+CPU-seconds in that of commit df27cd0 (8.6 CPU-minutes, about 4.2 CPU-seconds an offset run). The
+plan prices the offset prediction at 2 CPU-minutes.
+
+make mc-full repeats the offset comparison outside CI with 200 samples at tt, ss_hot and ff_cold,
+whose band is -9% to +11%. Each corner has a seed of its own (tt 5151, ss_hot 6262, ff_cold 7373),
+and the three corners are three separate confirmations. It then runs compare-optimised, 60
+samples of the optimised schematic at tt with the seed of compare-offset, and holds the optimised
+sizes' current, threshold and offset at tt against it. It is not run in CI, as its offset runs take
+about 45 CPU-minutes.
+
+The offset runs of make mc-full with these seeds were run on the working tree that brought the
+per-corner seeds and the present load term, whose K1 schematic is that of commit ac39153:
 
 .. list-table::
    :header-rows: 1
@@ -457,21 +703,28 @@ revised K1 (``make mc-full``, on commit ac39153) gave:
      - Predicted
      - 200 samples
      - Ratio
+     - Mean +- 3 sigma
    * - tt
-     - 1.304 mV
+     - 1.343 mV
      - 1.346 mV
-     - 0.969
+     - 0.997
+     - -4.05 to 4.03 mV
    * - ss_hot
-     - 1.359 mV
-     - 1.412 mV
-     - 0.963
+     - 1.411 mV
+     - 1.440 mV
+     - 0.980
+     - -4.40 to 4.24 mV
    * - ff_cold
-     - 1.285 mV
-     - 1.330 mV
-     - 0.967
+     - 1.324 mV
+     - 1.405 mV
+     - 0.942
+     - -4.24 to 4.19 mV
 
-On the K1 of commit 74a1c8e the same run gave 1.345, 1.405 and 1.330 mV (ratios 0.969, 0.967 and
-0.967).
+make compare-optimised and the comparison of the optimised sizes were not run with the present
+load term.
 
-The prediction reads 3 to 4% low at all three corners, well inside the 20%, and a 60-sample run with
-its band of -15% to +22% cannot resolve that difference.
+The prediction reads 0.3% low at tt, 2% at ss_hot and 6% at ff_cold, well inside the 20%, and a
+60-sample run with its band of -15% to +22% cannot resolve these differences. The earlier make
+mc-full took seed 5151 at all three corners. On commit ac39153 it gave 1.346, 1.412 and 1.330 mV
+(ratios 0.969, 0.963 and 0.967 against the earlier predictions), and on the K1 of commit 74a1c8e
+1.345, 1.405 and 1.330 mV.

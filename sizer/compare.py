@@ -5,14 +5,13 @@ import sys
 
 from scipy.stats import chi2
 
-from . import predict
-
 DEFAULT_PREDICTIONS = "build/predict/k1.csv"
 DEFAULT_SIGNOFF = "build/signoff/detector/spec/values.csv"
 DEFAULT_OFFSET = "build/compare/offset_tt/spec/values.csv"
 DEFAULT_OFFSET_LIST = [DEFAULT_OFFSET]
 DEFAULT_CORNERS = "tt,ss_hot,ff_cold"
-DEFAULT_FIGURES = "k1_current,k1_threshold"
+DEFAULT_PENDING_LIST = "signoff/pending"
+DEFAULT_FIGURES = "k1_current,k1_threshold,charge_slope,pair_slope_10,pair_slope_50,pair_slope_100"
 SIGMA_FIGURE = "k1_offset_sigma"
 TOLERANCE = 0.20
 SIGMA_WHERE = re.compile(r"^(\w+), sigma of (\d+) samples$")
@@ -122,9 +121,21 @@ def compare(predictions, checks, tolerance):
         ratio, within = judge(predicted, simulated, tolerance)
         misses += not within
         verdict = f"within {tolerance:.0%}" if within else f"MISS, outside {tolerance:.0%}"
-        lines.append(f"{figure:16s} {corner:8s} predicted {predicted:9.4g} {unit:3s} "
-                     f"simulated {simulated:9.4g} {unit:3s} ratio {ratio:6.3f}  {verdict} ({source})")
+        lines.append(f"{figure:16s} {corner:8s} predicted {predicted:9.4g} {unit:5s} "
+                     f"simulated {simulated:9.4g} {unit:5s} ratio {ratio:6.3f}  {verdict} ({source})")
     return lines, misses
+
+
+def pending_keys(path):
+    """Keys of the rows of a pending list, each the first field of its line."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise CompareError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CompareError(f"{path}: cannot be read ({error})") from None
+    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
 
 
 def split(text):
@@ -135,9 +146,6 @@ def build_checks(args):
     checks = []
     if args.signoff:
         figures = split(args.figures)
-        for figure in figures:
-            if figure not in predict.FIGURES:
-                raise CompareError(f"unknown figure {figure} (known: {', '.join(predict.FIGURES)})")
         signoff = read_values(args.signoff, figures)
         for figure in figures:
             for corner in split(args.corners):
@@ -160,6 +168,7 @@ def run(args):
         predictions = read_predictions(args.predictions)
         checks = build_checks(args)
         lines, misses = compare(predictions, checks, args.tolerance)
+        pending = args.pending and args.pending in pending_keys(args.pending_list)
     except CompareError as error:
         print(f"sizer compare: {error}", file=sys.stderr)
         return 1
@@ -167,10 +176,17 @@ def run(args):
     print(f"sizer compare: {args.label} sizes, predictions of {args.predictions} against ngspice")
     for line in lines:
         print(f"  {line}")
+    summary = (f"{misses} of {len(lines)} outside {args.tolerance:.0%}" if misses
+               else f"{len(lines)} of {len(lines)} within {args.tolerance:.0%}")
+    if pending:
+        # a miss of a pending proof is printed but does not fail the run
+        print(f"sizer compare: {summary}. PENDING, these lines do not gate while {args.pending_list} "
+              f"lists {args.pending}")
+        return 0
     if misses:
-        print(f"sizer compare: {misses} of {len(lines)} outside {args.tolerance:.0%}", file=sys.stderr)
+        print(f"sizer compare: {summary}", file=sys.stderr)
         return 1
-    print(f"sizer compare: {len(lines)} of {len(lines)} within {args.tolerance:.0%}")
+    print(f"sizer compare: {summary}")
     return 0
 
 
@@ -180,7 +196,7 @@ def add_parser(commands):
     parser.add_argument("--predictions", default=DEFAULT_PREDICTIONS,
                         help=f"predictions of sizer predict (default {DEFAULT_PREDICTIONS})")
     parser.add_argument("--signoff", default=DEFAULT_SIGNOFF,
-                        help=f"values.csv with the current and threshold rows (default {DEFAULT_SIGNOFF}); "
+                        help=f"values.csv with the current, threshold and slope rows (default {DEFAULT_SIGNOFF}); "
                              "an empty string leaves them out")
     parser.add_argument("--figures", default=DEFAULT_FIGURES, help=f"rows taken from --signoff (default {DEFAULT_FIGURES})")
     parser.add_argument("--corners", default=DEFAULT_CORNERS, help=f"their corners (default {DEFAULT_CORNERS})")
@@ -191,4 +207,9 @@ def add_parser(commands):
                         help="corners of the offset sigma (default every corner that the files hold)")
     parser.add_argument("--samples", type=int, default=60, help="sample count that the offset runs must have (default 60)")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="largest relative difference (default 0.2)")
+    parser.add_argument("--pending", default="", metavar="KEY",
+                        help="a miss does not fail the run while the pending list holds a row of this key "
+                             "(for example unbuilt:proof:slope_prediction)")
+    parser.add_argument("--pending-list", default=DEFAULT_PENDING_LIST,
+                        help=f"pending list read for --pending (default {DEFAULT_PENDING_LIST})")
     parser.set_defaults(run=run)

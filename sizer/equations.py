@@ -18,6 +18,9 @@ I_gm = sp.Symbol("I/g_m", positive=True)
 t_res, t_range, n = sp.symbols("t_res t_range n", positive=True)
 G, V_1, V_2, t_1, t_2 = sp.symbols("G V_1 V_2 t_1 t_2", real=True)
 E_tau = sp.Symbol("E_tau", real=True)
+C_n, t_0 = sp.symbols("C_n t_0", nonnegative=True)
+A_d, s_x = sp.symbols("A_d s_x", positive=True)
+S_q, G_w, t_d = sp.symbols("S_q G_w t_d", real=True)
 
 SYMBOLS = {
     "capacitance": C,
@@ -50,12 +53,27 @@ SYMBOLS = {
     "second_voltage": V_2,
     "first_time": t_1,
     "second_time": t_2,
+    "node_capacitance": C_n,
+    "fixed_delay": t_0,
+    "area": A_d,
+    "slope": s_x,
 }
 
 plateau = R * C * V / t
 peak = plateau * (1 - sp.exp(-t / (R * C)))
 rise_crossing = -R * C * sp.log(1 - V_thr / plateau)
 fall_crossing = t + R * C * sp.log(peak / V_thr)
+
+# the filter node also carries C_n to ground, which slows the response to R (C + C_n) but leaves
+# the plateau at R C dV/dt
+loaded_tau = R * (C + C_n)
+loaded_peak = plateau * (1 - sp.exp(-t / loaded_tau))
+loaded_width = (t + loaded_tau * sp.log(loaded_peak / V_thr)) + loaded_tau * sp.log(1 - V_thr / plateau)
+crossing_slope = (plateau - V_thr) / loaded_tau
+
+# a comparator that trips once its overdrive has integrated to A_d after the crossing, and then
+# switches a fixed t_0 later, lags a ramp of slope s by t_0 + sqrt(2 A_d / s)
+ramp_delay = t_0 + sp.sqrt(2 * A_d / s_x)
 
 EQUATIONS = {
     "charge_current": sp.Eq(I, C * V / t),
@@ -84,10 +102,18 @@ EQUATIONS = {
     "trim_resolution": sp.Eq(t_res, 2 * t_range / 2**n),
     "trim_resolution_end_codes": sp.Eq(t_res, 2 * t_range / (2**n - 1)),
     "rise_time_gain": sp.Eq(G, (V_2 - V_1) / (t_2 - t_1)),
+    "charge_slope": sp.Eq(S_q, I / C),
+    "loaded_width_slope": sp.Eq(G_w, sp.diff(loaded_width, t)),
+    "rise_crossing_slope": sp.Eq(s_x, crossing_slope),
+    "ramp_delay": sp.Eq(t_d, ramp_delay),
+    "delayed_width_slope": sp.Eq(
+        G_w, sp.diff(loaded_width - ramp_delay.subs(s_x, crossing_slope), t)),
 }
 
 
 TAU_ERROR = sp.lambdify((R, C, V, t, V_thr), EQUATIONS["rise_time_error_per_tau"].rhs, "math")
+LOADED_WIDTH_SLOPE = sp.lambdify((R, C, C_n, V, t, V_thr), EQUATIONS["loaded_width_slope"].rhs, "math")
+DELAYED_WIDTH_SLOPE = sp.lambdify((R, C, C_n, V, t, V_thr, A_d), EQUATIONS["delayed_width_slope"].rhs, "math")
 
 
 # argument checks
@@ -292,3 +318,55 @@ def rise_time_gain(*, first_voltage, second_voltage, first_time, second_time):
         raise ValueError(f"first_time and second_time must differ, both are {first_time!r}")
     step = number("second_voltage", second_voltage) - number("first_voltage", first_voltage)
     return step / (second_time - first_time)
+
+
+# pulse width slope with a loaded filter node and a comparator delay
+
+def charge_slope(*, current, capacitance):
+    """capacitor voltage per unit of charge time, I / C."""
+    return number("current", current) / positive("capacitance", capacitance)
+
+
+def loaded_pulse(resistance, capacitance, node_capacitance, swing, rise_time, threshold):
+    """checked arguments of a pulse on a loaded filter node that reaches the threshold."""
+    resistance = positive("resistance", resistance)
+    capacitance = positive("capacitance", capacitance)
+    node_capacitance = not_negative("node_capacitance", node_capacitance)
+    swing = positive("swing", swing)
+    rise_time = positive("rise_time", rise_time)
+    threshold = positive("threshold", threshold)
+    tau = resistance * (capacitance + node_capacitance)
+    top = -resistance * capacitance * swing / rise_time * math.expm1(-rise_time / tau)
+    if threshold >= top:
+        raise ValueError(f"threshold must lie below the pulse height of {top!r} V")
+    return resistance, capacitance, node_capacitance, swing, rise_time, threshold
+
+
+def loaded_width_slope(*, resistance, capacitance, node_capacitance, swing, rise_time, threshold):
+    """change of pulse width per unit of rise time, filter node loaded by node_capacitance."""
+    return LOADED_WIDTH_SLOPE(*loaded_pulse(resistance, capacitance, node_capacitance, swing, rise_time, threshold))
+
+
+def rise_crossing_slope(*, resistance, capacitance, node_capacitance, swing, rise_time, threshold):
+    """slope of the loaded pulse where it rises through the threshold, in V/s."""
+    resistance, capacitance, node_capacitance, swing, rise_time, threshold = loaded_pulse(
+        resistance, capacitance, node_capacitance, swing, rise_time, threshold)
+    return (resistance * capacitance * swing / rise_time - threshold) / (resistance * (capacitance + node_capacitance))
+
+
+def ramp_delay(*, fixed_delay, area, slope):
+    """delay of an integrating comparator behind a ramp of the given slope, t_0 + sqrt(2 A / s)."""
+    area = positive("area", area)
+    slope = positive("slope", slope)
+    return not_negative("fixed_delay", fixed_delay) + math.sqrt(2 * area / slope)
+
+
+def delayed_width_slope(*, resistance, capacitance, node_capacitance, swing, rise_time, threshold, area):
+    """change of the comparator's output pulse width per unit of rise time.
+
+    The rising crossing is delayed by ramp_delay at the slope of the pulse there, which falls as the
+    edge slows. The falling crossing has the slope threshold / (R (C + C_n)) for every edge, so its
+    delay does not change with the rise time.
+    """
+    arguments = loaded_pulse(resistance, capacitance, node_capacitance, swing, rise_time, threshold)
+    return DELAYED_WIDTH_SLOPE(*arguments, positive("area", area))

@@ -1,6 +1,6 @@
 import copy
 
-from . import equations, kit as rules, mismatch
+from . import charge, equations, k2, kit as rules, mismatch
 
 # layout grid of the kit, in um
 GRID = 0.005
@@ -122,6 +122,10 @@ def derive(cell, sizes, problems, kit=None):
             square_cap(problems, table, key, name, capacitance * 1e-12, kit, notes)
         for name in ("rh", "rl"):
             rppd_length(problems, table, key, name, resistance, kit, notes)
+    elif cell.name == "charge":
+        charge.derive(problems, table, key, kit, notes)
+    elif cell.name == "k2":
+        k2.derive(problems, table, key, kit, notes)
     elif cell.name == "reference":
         capacitance = design_value(problems, table, key, "decoupling_pf")
         if capacitance is not None:

@@ -42,6 +42,8 @@ CELLS = {
     "reference": Cell("reference", ("design", "mos", "res", "cap"), "reference"),
     "differentiator": Cell("differentiator", ("design", "mos", "res", "cap"), "differentiator"),
     "input_selector": Cell("input_selector", ("mos",), "input_selector"),
+    "charge": Cell("charge", ("design", "mos", "cap"), "charge"),
+    "k2": Cell("k2", ("design", "mos", "cap"), "k2"),
 }
 CELL_TABLES = {cell.table: cell for cell in CELLS.values() if cell.table}
 

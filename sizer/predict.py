@@ -1,17 +1,21 @@
 import math
 import sys
 
-from . import equations, gmid, mismatch, netlist
+from . import equations, gmid, mismatch, netlist, slope
 
 DEFAULT_CONFIG = "signoff/detector.toml"
 DEFAULT_TABLES = "build/gmid"
 DEFAULT_OUT = "build/predict/k1.csv"
+DEFAULT_SLOPES = "build/signoff/detector/spec/values.csv"
 
 # drain-source voltages of the table lookups. The cascoded sinks and sources sit near the 0.3 V
 # of the self-biased cascode (0.30 to 0.41 V at tt), and the two pairs have 1.4 to 1.9 V at tt,
 # for which vdd/2 stands in. The threshold sink's drain is estimated, because its narrow, short
 # channel makes its current follow the drain voltage.
 LOW_VDS = 0.3
+
+# drain-source voltage of the voff follower, whose drain is at vss
+FOLLOWER_VDS = 1.6
 
 # figures, their rows in the sign-off configuration and their units
 FIGURES = {
@@ -126,9 +130,15 @@ def k1_operating_point(sizes, nmos, pmos, coefficients, corner):
     point["i2"] = (tail - threshold) / 2
     point["gm1"] = transconductance(nmos, sizes, "m1", point["i1"], high_vds)
     point["gm2"] = transconductance(nmos, sizes, "m2", point["i2"], high_vds)
-    point["gm_pair"] = (point["gm1"] + point["gm2"]) / 2
 
-    point["a1"] = point["gm_pair"] * point["r_load"]
+    # a small input difference moves equal and opposite currents through the two devices, so the
+    # pair acts as g1 and g2 in series. each load carries (tail + threshold) / 2 at the trip point.
+    # the threshold spans the whole current step between the two devices, for which the mean gm
+    # stands in
+    point["gm_pair"] = (point["gm1"] + point["gm2"]) / 2
+    point["gm_eff"] = 2 * point["gm1"] * point["gm2"] / (point["gm1"] + point["gm2"])
+    point["i_load"] = point["i1"]
+    point["a1"] = point["gm_eff"] * point["r_load"]
 
     # folded second stage
     point["i5"] = point["tail2"] / 2
@@ -149,14 +159,16 @@ def k1_offset_terms(sizes, point, coefficients):
         table = sizes["mos"][name]
         return table["w"], table["l"], table.get("m", 1)
 
-    pair_ratio = (point["tail1"] / 2) / point["gm_pair"]
+    # each device's current factor moves the trip point by its own I/gm, and the pair sigma is the
+    # difference of two such draws
+    factor_ratio = math.hypot(point["i1"] / point["gm1"], point["i2"] / point["gm2"]) / math.sqrt(2)
     loads = sizes["res"]["r1"]
     first = {
         "pair threshold": nmos.pair_vt_sigma(*area("m1")),
         "pair current factor": equations.beta_offset(
-            i_over_gm=pair_ratio, sigma_beta=nmos.pair_beta_sigma(*area("m1"))),
+            i_over_gm=factor_ratio, sigma_beta=nmos.pair_beta_sigma(*area("m1"))),
         "loads": equations.load_offset(
-            i_over_gm=pair_ratio, sigma_load=rppd.pair_sigma(loads["w"], loads["l"], loads.get("b", 0))),
+            i_over_gm=load_sensitivity(point), sigma_load=rppd.pair_sigma(loads["w"], loads["l"], loads.get("b", 0))),
     }
 
     gm5 = point["gm5"]
@@ -169,6 +181,11 @@ def k1_offset_terms(sizes, point, coefficients):
         "XM13, XM14 current factor": point["i13"] / gm5 * nmos.pair_beta_sigma(*area("m13")),
     }
     return first, second
+
+
+def load_sensitivity(point):
+    """Trip-point shift per unit of relative load mismatch, I_load / gm_eff, in V."""
+    return point["i_load"] / point["gm_eff"]
 
 
 def root_sum_square(values):
@@ -239,6 +256,56 @@ def predict(sizes, config_path, tables, coefficients):
     return results, details
 
 
+def follower_conductance(sizes, pmos):
+    """Transconductance of the voff follower at its bias, source at voff and drain at vss. Its well
+    is tied to its source, so the body adds nothing."""
+    follower = sizes.get("reference", {}).get("mos", {}).get("msf")
+    if not isinstance(follower, dict) or not all(field in follower for field in ("w", "l")):
+        raise PredictError("sizes: no reference.mos.msf with w and l")
+    current = slope.follower_current(sizes)
+    width, finger = follower["w"] * follower.get("m", 1), follower["w"] / follower.get("ng", 1)
+    return pmos.lookup(follower["l"], FOLLOWER_VDS, w_um=finger, id_w=current / width)["gm_id"] * current
+
+
+def predict_slopes(sizes, config_path, tables, coefficients, signoff_values):
+    """(corner, figure, value, unit) rows of the charge and pair slopes at the corners of their rows.
+    K1's threshold is its own prediction, and its ramp delays and the filter node capacitance come
+    from the sign-off run's values."""
+    corners, rows = read_config(config_path)
+    wanted = {}
+    for figure in slope.FIGURES:
+        for name in figure_corners(rows, figure):
+            if name not in corners:
+                raise PredictError(f"row {figure} names corner {name}, which the configuration does not define")
+            wanted.setdefault(name, []).append(figure)
+
+    results, details = [], {}
+    try:
+        run = slope.SignoffFigures(signoff_values, rows)
+        for name in corners:
+            if name not in wanted:
+                continue
+            corner = corners[name]
+            charge = slope.charge_point(sizes, coefficients, corner)
+            pair = {"edges": {}}
+            edges = [figure for figure in wanted[name] if figure in slope.EDGES_NS]
+            if edges:
+                k1, _, _ = k1_figures(sizes, tables.get("nmos", name), tables.get("pmos", name), coefficients, corner)
+                pair = slope.pair_point(sizes, coefficients, corner, k1["k1_threshold"] * 1e-3, run, edges,
+                                        follower_conductance(sizes, tables.get("pmos", name)))
+            details[name] = (charge, pair)
+            values = slope.slope_figures(charge, pair)
+            for figure in wanted[name]:
+                results.append((name, figure, values[figure], slope.FIGURES[figure]))
+    except slope.SlopeError as error:
+        raise PredictError(str(error)) from None
+    except gmid.GmidError as error:
+        raise PredictError(f"{name}: {error}") from None
+    except KeyError as error:
+        raise PredictError(f"sizes: no {error.args[0]} where the slopes need one") from None
+    return results, details
+
+
 def write_csv(path, rows, command):
     lines = [f"# generated by {command}", "corner,figure,value,unit"]
     lines += [f"{corner},{figure},{value:.6g},{unit}" for corner, figure, value, unit in rows]
@@ -260,6 +327,26 @@ def print_details(details, file=sys.stdout):
                   f"{value / point['a1'] * 1e3:.3f} mV at the input", file=file)
 
 
+def print_slope_details(details, file=sys.stdout):
+    for name, (charge, pair) in details.items():
+        print(f"{name}: charge current {charge['current'] * 1e6:.3f} uA into {charge['charge_capacitance'] * 1e12:.4f} pF",
+              file=file)
+        if not pair["edges"]:
+            continue
+        delay = pair["delay"]
+        print(f"{name}: filter {pair['resistance'] / 1e3:.3f} kOhm, {pair['capacitance'] * 1e12:.4f} pF and "
+              f"{pair['node_capacitance'] * 1e12:.4f} pF on the node, K1 threshold {pair['threshold'] * 1e3:.2f} mV, "
+              f"ramp delay {delay.fixed * 1e9:.3f} ns + sqrt(2 x {delay.area * 1e12:.2f} mV ns / s), "
+              f"fitted within {delay.worst_residual * 1e9:.3f} ns", file=file)
+        print(f"{name}: voff follower {pair['voff_conductance'] * 1e6:.1f} uS, decoupling "
+              f"{pair['decoupling'] * 1e12:.4f} pF", file=file)
+        for figure, edge in pair["edges"].items():
+            print(f"{name}:   {edge.rise_time * 1e9:g} ns edges: crossing at {edge.crossing_slope * slope.MV_PER_NS:.2f} mV/ns, "
+                  f"width slope {edge.filter_slope:.4f} at the filter node, {edge.width_slope:.4f} at K1's output; "
+                  f"canh slower: canh {edge.voff.own:.4f}, canl {edge.voff.other:.4f} against {edge.voff.stiff:.4f} "
+                  f"with voff held, share {edge.voff.factor:.3f}", file=file)
+
+
 def run(args):
     try:
         sizes = netlist.load_sizes(args.sizes)
@@ -268,17 +355,23 @@ def run(args):
         if problems:
             raise PredictError(f"{args.sizes}: " + "; ".join(problems.lines))
         coefficients = mismatch.load()
-        rows, details = predict(sizes, args.config, Tables(args.tables), coefficients)
+        tables = Tables(args.tables)
+        rows, details = predict(sizes, args.config, tables, coefficients)
+        slope_details = {}
+        if args.slopes:
+            slope_rows, slope_details = predict_slopes(sizes, args.config, tables, coefficients, args.slopes)
+            rows += slope_rows
     except (PredictError, netlist.SizesError, mismatch.MismatchError) as error:
         print(f"sizer predict: {error}", file=sys.stderr)
         print(f"sizer predict: {args.out} not written", file=sys.stderr)
         return 1
 
     command = (f"python -m sizer predict --sizes {netlist.shown(args.sizes)} --config {args.config} "
-               f"--tables {args.tables} --out {args.out}")
+               f"--tables {args.tables}{f' --slopes {args.slopes}' if args.slopes else ''} --out {args.out}")
     write_csv(args.out, rows, command)
     if args.verbose:
         print_details(details)
+        print_slope_details(slope_details)
     for corner, figure, value, unit in rows:
         print(f"sizer predict: {figure:16s} {corner:8s} {value:9.4g} {unit}")
     print(f"sizer predict: wrote {args.out}")
@@ -286,10 +379,15 @@ def run(args):
 
 
 def add_parser(commands):
-    parser = commands.add_parser("predict", help="predict K1's offset sigma, threshold and current per corner")
+    parser = commands.add_parser("predict", help="predict K1's offset sigma, threshold and current, and the "
+                                                 "charge and pair slopes, per corner")
     parser.add_argument("--sizes", default=netlist.DEFAULT_SIZES, help=f"sizes file (default {netlist.DEFAULT_SIZES})")
     parser.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration (default {DEFAULT_CONFIG})")
     parser.add_argument("--tables", default=DEFAULT_TABLES, help=f"gm/ID tables (default {DEFAULT_TABLES})")
     parser.add_argument("--out", default=DEFAULT_OUT, help=f"predictions to write (default {DEFAULT_OUT})")
-    parser.add_argument("-v", "--verbose", action="store_true", help="print the operating point and each offset term")
+    parser.add_argument("--slopes", nargs="?", const=DEFAULT_SLOPES, default="", metavar="VALUES",
+                        help="also predict the charge and pair slopes, with K1's ramp delays and the filter node "
+                             f"capacitance from the values.csv of a sign-off run (default {DEFAULT_SLOPES})")
+    parser.add_argument("-v", "--verbose", action="store_true",
+                        help="print the operating point, each offset term and what the slopes come from")
     parser.set_defaults(run=run)

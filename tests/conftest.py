@@ -128,13 +128,16 @@ def printed_values(log, name):
     return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)]
 
 
-def run_deck(folder, bench, cells=None, instances=None, params=None):
+def run_deck(folder, bench, cells=None, instances=None, params=None, replace=None):
     """Runs a bench on the stand-ins in tests/cases/frontend, or on the files given in cells, with
-    parameters added to instance lines and .param lines placed after the deck. Returns every
-    printed figure as a list, in the order printed, and the log."""
+    parameters added to instance lines, .param lines placed after the deck and lines of the deck
+    replaced. Returns every printed figure as a list, in the order printed, and the log."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     cells = cells or {}
     text = (ROOT / "benches" / bench).read_text()
+    for old, new in (replace or {}).items():
+        assert text.count(old) == 1, f"{bench} does not hold {old!r} exactly once"
+        text = text.replace(old, new)
 
     # the kit models are not needed by the stand-ins, so the .lib lines go
     text = re.sub(r"(?m)^\.lib .*\n", "", text)

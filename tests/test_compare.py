@@ -8,8 +8,16 @@ corner,figure,value,unit
 tt,k1_offset_sigma,{sigma},mV
 tt,k1_threshold,{threshold},mV
 tt,k1_current,74.0,uA
+tt,charge_slope,6.0,mV/ns
+tt,pair_slope_10,4.6,mV/ns
+tt,pair_slope_50,{pair},mV/ns
+tt,pair_slope_100,8.2,mV/ns
 ss_hot,k1_threshold,50.0,mV
 ss_hot,k1_current,74.0,uA
+ss_hot,charge_slope,5.46,mV/ns
+ss_hot,pair_slope_10,3.9,mV/ns
+ss_hot,pair_slope_50,5.8,mV/ns
+ss_hot,pair_slope_100,6.9,mV/ns
 """
 
 SIGNOFF = """row,where,value,unit,netlist
@@ -19,6 +27,14 @@ k1_threshold,tt,{threshold},mV,layout
 k1_threshold,ss_hot,50.0,mV,layout
 k1_current,tt,74.0,uA,layout
 k1_current,ss_hot,74.0,uA,layout
+charge_slope,tt,6.0,mV/ns,schematic
+charge_slope,ss_hot,5.46,mV/ns,schematic
+pair_slope_10,tt,4.6,mV/ns,schematic
+pair_slope_10,ss_hot,3.9,mV/ns,schematic
+pair_slope_50,tt,{pair},mV/ns,schematic
+pair_slope_50,ss_hot,5.8,mV/ns,schematic
+pair_slope_100,tt,8.2,mV/ns,schematic
+pair_slope_100,ss_hot,6.9,mV/ns,schematic
 """
 
 OFFSET = """row,where,value,unit,netlist
@@ -29,11 +45,12 @@ k1_current,tt,74.0,uA,schematic
 
 
 def write(tmp_path, predicted_sigma=1.0, simulated_sigma=1.0, predicted_threshold=50.0,
-          simulated_threshold=50.0, samples=60):
+          simulated_threshold=50.0, samples=60, predicted_pair=6.9, simulated_pair=6.9):
     predictions = tmp_path / "k1.csv"
-    predictions.write_text(PREDICTIONS.format(sigma=predicted_sigma, threshold=predicted_threshold))
+    predictions.write_text(PREDICTIONS.format(sigma=predicted_sigma, threshold=predicted_threshold,
+                                              pair=predicted_pair))
     signoff = tmp_path / "values.csv"
-    signoff.write_text(SIGNOFF.format(threshold=simulated_threshold))
+    signoff.write_text(SIGNOFF.format(threshold=simulated_threshold, pair=simulated_pair))
     offset = tmp_path / "offset.csv"
     offset.write_text(OFFSET.format(sigma=simulated_sigma, samples=samples))
     return ["compare", "--predictions", str(predictions), "--signoff", str(signoff),
@@ -44,7 +61,7 @@ def write(tmp_path, predicted_sigma=1.0, simulated_sigma=1.0, predicted_threshol
 def test_nineteen_percent_off_passes(tmp_path, capsys, predicted, simulated):
     assert cli.main(write(tmp_path, predicted_sigma=predicted, simulated_sigma=simulated)) == 0
     out = capsys.readouterr().out
-    assert "5 of 5 within 20%" in out
+    assert "13 of 13 within 20%" in out
 
 
 @pytest.mark.parametrize("predicted, simulated", [(1.21, 1.0), (0.79, 1.0)])
@@ -52,7 +69,7 @@ def test_twenty_one_percent_off_fails(tmp_path, capsys, predicted, simulated):
     assert cli.main(write(tmp_path, predicted_sigma=predicted, simulated_sigma=simulated)) == 1
     captured = capsys.readouterr()
     assert "MISS" in captured.out
-    assert "1 of 5 outside 20%" in captured.err
+    assert "1 of 13 outside 20%" in captured.err
 
 
 @pytest.mark.parametrize("predicted, simulated", [(60.6, 50.0), (39.4, 50.0)])
@@ -155,4 +172,154 @@ def test_other_rows_with_several_values_pass(tmp_path, capsys):
     args = write(tmp_path)
     path = tmp_path / "values.csv"
     path.write_text(path.read_text() + "bias_k1_current,tt,10.03,uA,schematic\nbias_k1_current,tt,10.04,uA,schematic\n")
+    assert cli.main(args) == 0, capsys.readouterr().err
+
+
+# slope lines against the sign-off run's charge and pair benches
+
+@pytest.mark.parametrize("predicted", [6.9 * 1.199, 6.9 * 0.801])
+def test_pair_slope_just_inside_the_band_passes(tmp_path, capsys, predicted):
+    assert cli.main(write(tmp_path, predicted_pair=predicted)) == 0
+    assert "13 of 13 within 20%" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("predicted, simulated", [(6.9 * 1.201, 6.9), (6.9 * 0.799, 6.9), (6.9, 6.9 / 1.201)])
+def test_pair_slope_just_past_the_band_fails(tmp_path, capsys, predicted, simulated):
+    assert cli.main(write(tmp_path, predicted_pair=predicted, simulated_pair=simulated)) == 1
+    captured = capsys.readouterr()
+    line = next(line for line in captured.out.splitlines() if "pair_slope_50    tt" in line)
+    assert "MISS" in line
+    assert "1 of 13 outside 20%" in captured.err
+
+
+def test_slope_lines_are_printed_at_each_corner_and_edge(tmp_path, capsys):
+    assert cli.main(write(tmp_path)) == 0
+    out = capsys.readouterr().out
+    for figure in ("charge_slope", "pair_slope_10", "pair_slope_50", "pair_slope_100"):
+        for corner in ("tt", "ss_hot"):
+            assert f"{figure:16s} {corner:8s} predicted" in out, (figure, corner)
+
+
+@pytest.mark.parametrize("row", ["pair_slope_10", "charge_slope"])
+def test_missing_simulated_slope_row_fails(tmp_path, capsys, row):
+    args = write(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(f"{row},tt,")))
+    assert cli.main(args) == 1
+    assert f"no simulated {row} at tt" in capsys.readouterr().err
+
+
+def test_missing_slope_prediction_at_a_corner_fails(tmp_path, capsys):
+    args = write(tmp_path)
+    path = tmp_path / "k1.csv"
+    path.write_text(path.read_text().replace("ss_hot,pair_slope_100,6.9,mV/ns\n", ""))
+    assert cli.main(args) == 1
+    assert "no prediction of pair_slope_100 at ss_hot" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("pair_slope_50,tt,6.9,mV/ns", "pair_slope_50,tt,seven,mV/ns", "'seven' is not a number"),
+    ("pair_slope_50,tt,6.9,mV/ns", "pair_slope_50,tt,inf,mV/ns", "'inf' is not finite"),
+    ("charge_slope,tt,6.0,mV/ns", "charge_slope,tt,6.0,mV/us", "predicted in mV/ns, simulated in mV/us"),
+    ("pair_slope_10,tt,4.6,mV/ns,schematic\n",
+     "pair_slope_10,tt,4.6,mV/ns,schematic\npair_slope_10,tt,4.7,mV/ns,schematic\n", "pair_slope_10 at tt is given twice"),
+])
+def test_garbled_simulated_slope_fails(tmp_path, capsys, old, new, message):
+    args = write(tmp_path)
+    path = tmp_path / "values.csv"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    assert cli.main(args) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_simulated_slope_of_zero_fails(tmp_path, capsys):
+    assert cli.main(write(tmp_path, simulated_pair=0.0)) == 1
+    assert "a simulated value of zero gives no ratio" in capsys.readouterr().err
+
+
+def test_unknown_figure_fails(tmp_path, capsys):
+    args = write(tmp_path) + ["--figures", "k1_current,pair_slope_75"]
+    assert cli.main(args) == 1
+    assert "no prediction of pair_slope_75 at tt" in capsys.readouterr().err
+
+
+# pair slopes that do not gate while their proof is pending
+
+PROOF = "unbuilt:proof:slope_prediction"
+PENDING = f"""# open items
+unbuilt:cell:k2                           clocked comparator K2 with auto-zero
+{PROOF}            predicted capacitor slope against ngspice within 20%
+"""
+
+
+def pair_args(tmp_path, pending=PENDING, **values):
+    args = write(tmp_path, **values) + ["--figures", "pair_slope_10,pair_slope_50,pair_slope_100",
+                                        "--pending", PROOF, "--pending-list", str(tmp_path / "pending")]
+    args[args.index("--offset") + 1] = ""
+    if pending is not None:
+        (tmp_path / "pending").write_text(pending)
+    return args
+
+
+def test_pending_pair_miss_is_printed_and_passes(tmp_path, capsys):
+    assert cli.main(pair_args(tmp_path, predicted_pair=6.9 * 1.201)) == 0
+    out = capsys.readouterr().out
+    assert "MISS" in next(line for line in out.splitlines() if "pair_slope_50    tt" in line)
+    assert f"1 of 6 outside 20%. PENDING, these lines do not gate while {tmp_path / 'pending'} lists {PROOF}" in out
+
+
+def test_pending_pair_lines_within_the_band_say_they_are_pending(tmp_path, capsys):
+    assert cli.main(pair_args(tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert "6 of 6 within 20%. PENDING" in out
+    for figure in ("pair_slope_10", "pair_slope_50", "pair_slope_100"):
+        for corner in ("tt", "ss_hot"):
+            assert f"{figure:16s} {corner:8s} predicted" in out, (figure, corner)
+
+
+@pytest.mark.parametrize("pending", [
+    PENDING.replace(f"{PROOF} ", ""),
+    PENDING.replace(PROOF, f"{PROOF}_pair"),
+    PENDING.replace(PROOF, f"# {PROOF}"),
+    "",
+])
+def test_pair_miss_fails_once_the_proof_is_not_pending(tmp_path, capsys, pending):
+    assert cli.main(pair_args(tmp_path, pending=pending, predicted_pair=6.9 * 1.201)) == 1
+    captured = capsys.readouterr()
+    assert "PENDING" not in captured.out
+    assert "1 of 6 outside 20%" in captured.err
+
+
+def test_pair_lines_pass_once_the_proof_is_not_pending(tmp_path, capsys):
+    assert cli.main(pair_args(tmp_path, pending=PENDING.replace(PROOF, "unbuilt:proof:other"))) == 0
+    out = capsys.readouterr().out
+    assert "6 of 6 within 20%" in out
+    assert "PENDING" not in out
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    assert cli.main(pair_args(tmp_path, pending=None)) == 1
+    assert "pending: no such file" in capsys.readouterr().err
+
+
+def test_garbled_pending_list_fails(tmp_path, capsys):
+    args = pair_args(tmp_path)
+    (tmp_path / "pending").write_bytes(b"\xff\xfe" + PENDING.encode("utf-16-le"))
+    assert cli.main(args) == 1
+    assert "pending: cannot be read" in capsys.readouterr().err
+
+
+def test_pending_does_not_excuse_a_missing_value(tmp_path, capsys):
+    args = pair_args(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("pair_slope_100,ss_hot,")))
+    assert cli.main(args) == 1
+    assert "no simulated pair_slope_100 at ss_hot" in capsys.readouterr().err
+
+
+def test_pending_list_is_not_read_without_a_key(tmp_path, capsys):
+    args = write(tmp_path) + ["--pending-list", str(tmp_path / "none")]
     assert cli.main(args) == 0, capsys.readouterr().err

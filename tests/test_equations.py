@@ -3,6 +3,7 @@ import math
 
 import pytest
 from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 
 from sizer import equations as eq
 
@@ -187,6 +188,90 @@ def test_pulse_touching_threshold_has_zero_width():
     assert crossings == pytest.approx((50e-9, 50e-9), rel=1e-9)
 
 
+# loaded filter node and the comparator delay
+
+def loaded_crossings(swing, rise_time, threshold, node_capacitance):
+    """crossings of the threshold by an integration of (C + C_n) dv/dt = C dV/dt - v / R"""
+    resistance, capacitance = FILTER["resistance"], FILTER["capacitance"]
+    total = capacitance + node_capacitance
+
+    def node(time, state):
+        ramp = swing / rise_time if time < rise_time else 0.0
+        return [(capacitance * ramp - state[0] / resistance) / total]
+
+    options = {"method": "DOP853", "rtol": 1e-12, "atol": 1e-16, "dense_output": True}
+    ramp = solve_ivp(node, (0.0, rise_time), [0.0], **options)
+    decay = solve_ivp(node, (rise_time, rise_time + 20 * resistance * total), [ramp.y[0, -1]], **options)
+    rising = brentq(lambda time: ramp.sol(time)[0] - threshold, 0.0, rise_time, xtol=1e-18)
+    falling = brentq(lambda time: decay.sol(time)[0] - threshold, rise_time, decay.t[-1], xtol=1e-18)
+    return rising, falling, ramp.sol(rising)[0]
+
+
+@pytest.mark.parametrize("rise_time", [10e-9, 50e-9, 100e-9])
+@pytest.mark.parametrize("node_capacitance", [0.0, 0.2e-12])
+def test_loaded_width_slope_matches_integration(rise_time, node_capacitance):
+    step = 0.05e-9
+    widths = []
+    for edge in (rise_time - step, rise_time + step):
+        rising, falling, _ = loaded_crossings(1.0, edge, 0.05, node_capacitance)
+        widths.append(falling - rising)
+    slope = (widths[1] - widths[0]) / (2 * step)
+    exact = eq.loaded_width_slope(**FILTER, node_capacitance=node_capacitance, swing=1.0, rise_time=rise_time,
+                                  threshold=0.05)
+    assert exact == pytest.approx(slope, abs=2e-4)
+
+
+@pytest.mark.parametrize("rise_time", [10e-9, 100e-9])
+def test_unloaded_width_slope_is_that_of_pulse_width(rise_time):
+    step = 1e-12
+    widths = [eq.pulse_width(**FILTER, swing=1.0, rise_time=edge, threshold=0.05)
+              for edge in (rise_time - step, rise_time + step)]
+    exact = eq.loaded_width_slope(**FILTER, node_capacitance=0.0, swing=1.0, rise_time=rise_time, threshold=0.05)
+    assert exact == pytest.approx((widths[1] - widths[0]) / (2 * step), rel=1e-5)
+
+
+def test_rise_crossing_slope_matches_integration():
+    rising, _, _ = loaded_crossings(1.0, 50e-9, 0.05, 0.2e-12)
+    before, _, _ = loaded_crossings(1.0, 50e-9, 0.05 - 1e-4, 0.2e-12)
+    after, _, _ = loaded_crossings(1.0, 50e-9, 0.05 + 1e-4, 0.2e-12)
+    exact = eq.rise_crossing_slope(**FILTER, node_capacitance=0.2e-12, swing=1.0, rise_time=50e-9, threshold=0.05)
+    assert rising < 50e-9
+    assert exact == pytest.approx(2e-4 / (after - before), rel=1e-5)
+
+
+def test_ramp_delay_by_hand():
+    # 5 ns and 20 mV ns of area behind 4 mV/ns: 5 + sqrt(2 x 20 / 4) = 8.1623 ns
+    delay = eq.ramp_delay(fixed_delay=5e-9, area=0.020 * 1e-9, slope=4e6)
+    assert delay == pytest.approx(8.16228e-9, rel=1e-5)
+
+
+@pytest.mark.parametrize("rise_time", [10e-9, 50e-9, 100e-9])
+def test_delayed_width_slope_is_the_filter_slope_less_the_delay_change(rise_time):
+    pulse = {**FILTER, "node_capacitance": 0.2e-12, "swing": 1.0, "threshold": 0.05}
+    area, step = 0.15e-9, 1e-12
+
+    def rising_delay(edge):
+        slope = eq.rise_crossing_slope(**pulse, rise_time=edge)
+        return eq.ramp_delay(fixed_delay=13e-9, area=area, slope=slope)
+
+    change = (rising_delay(rise_time + step) - rising_delay(rise_time - step)) / (2 * step)
+    assert change > 0
+    exact = eq.delayed_width_slope(**pulse, rise_time=rise_time, area=area)
+    assert exact == pytest.approx(eq.loaded_width_slope(**pulse, rise_time=rise_time) - change, rel=1e-6)
+
+
+def test_loaded_pulse_just_above_threshold_passes_and_at_it_fails():
+    tau = FILTER["resistance"] * (FILTER["capacitance"] + 0.2e-12)
+    top = FILTER["resistance"] * FILTER["capacitance"] / 50e-9 * (1 - math.exp(-50e-9 / tau))
+    pulse = {**FILTER, "node_capacitance": 0.2e-12, "swing": 1.0, "rise_time": 50e-9}
+    assert math.isfinite(eq.loaded_width_slope(**pulse, threshold=top * (1 - 1e-6)))
+    for function in (eq.loaded_width_slope, eq.rise_crossing_slope):
+        with pytest.raises(ValueError, match="threshold must lie below the pulse height"):
+            function(**pulse, threshold=top)
+    with pytest.raises(ValueError, match="threshold must lie below the pulse height"):
+        eq.delayed_width_slope(**pulse, threshold=top * (1 + 1e-6), area=0.15e-9)
+
+
 # cascode condition
 
 def test_cascode_bias_ratio():
@@ -253,6 +338,10 @@ POINT = {
     "second_voltage": 1.85,
     "first_time": 10e-9,
     "second_time": 100e-9,
+    "node_capacitance": 0.25e-12,
+    "fixed_delay": 12e-9,
+    "area": 0.15e-9,
+    "slope": 1.5e7,
 }
 
 CROSSINGS = {"rise_crossing": 0, "fall_crossing": 1}
@@ -331,14 +420,31 @@ VALID = {
     eq.trim_resolution: {"half_range": 100e-9, "bits": 8},
     eq.trim_resolution_end_codes: {"half_range": 100e-9, "bits": 8},
     eq.rise_time_gain: {"first_voltage": 1.15, "second_voltage": 1.85, "first_time": 10e-9, "second_time": 100e-9},
+    eq.charge_slope: {"current": 6e-6, "capacitance": 1e-12},
+    eq.loaded_width_slope: {
+        "resistance": 16e3, "capacitance": 1e-12, "node_capacitance": 0.2e-12, "swing": 1.0, "rise_time": 50e-9,
+        "threshold": 0.05,
+    },
+    eq.rise_crossing_slope: {
+        "resistance": 16e3, "capacitance": 1e-12, "node_capacitance": 0.2e-12, "swing": 1.0, "rise_time": 50e-9,
+        "threshold": 0.05,
+    },
+    eq.ramp_delay: {"fixed_delay": 13e-9, "area": 0.15e-9, "slope": 1.5e7},
+    eq.delayed_width_slope: {
+        "resistance": 16e3, "capacitance": 1e-12, "node_capacitance": 0.2e-12, "swing": 1.0, "rise_time": 50e-9,
+        "threshold": 0.05, "area": 0.15e-9,
+    },
 }
 
 POSITIVE = {
     "capacitance", "resistance", "rise_time", "frequency", "threshold", "bias_width", "mirror_width",
     "mirror_length", "first_gain", "width", "length", "i_over_gm", "half_range", "first_time",
-    "second_time",
+    "second_time", "area", "slope",
 }
-NOT_NEGATIVE = {"charge_time", "first_sigma", "second_sigma", "coefficient", "sigma_beta", "sigma_load"}
+NOT_NEGATIVE = {
+    "charge_time", "first_sigma", "second_sigma", "coefficient", "sigma_beta", "sigma_load", "node_capacitance",
+    "fixed_delay",
+}
 COUNTS = {"bits", "multiplier"}
 
 
