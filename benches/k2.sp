@@ -88,7 +88,7 @@ else
   set stop = 1100n
 end
 
-* offsets within 0.0015 mV and latch delays within 0.003 ns of a run at reltol 1e-5 and 0.1 ns
+* offsets within 0.0015 mV and latch delays within 0.001 ns of a run at reltol 1e-5 and 0.1 ns
 * steps, at tt and ff_hot, on two mismatch samples at tt and one at ss_cold
 tran 0.1n $stop 0 2n
 set complete = 1
@@ -107,7 +107,7 @@ let stored = v(caph) - v(capl)
 * connects them at zero is taken off, and the offset is the difference that they must hold before
 * cmp, to within the 4% of it that K2's input shares. the latch's own offset is left out: on six
 * mismatch samples at tt and four at ss_cold, a bisection on the decisions (tests/cases/k2/bisect.sp)
-* read 0.017 mV rms and at most 0.027 mV apart
+* read 0.020 mV rms and at most 0.039 mV apart
 let offset = vector(2)
 let k = 0
 foreach start 500n 1100n

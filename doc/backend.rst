@@ -11,8 +11,8 @@ design/sizes.toml. Their schematics are built and measured, and their layouts co
 detector layout and stay in signoff/pending.
 
 Unless a run is named, the figures below are from ``signoff run signoff/detector.toml`` in the CI
-run of commit 8464c26 (build/signoff/detector/spec/values.csv), with the schematics of the charge
-circuit and the front-end cells and the extracted K1, at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+run of commit a9faf1b (build/signoff/detector/spec/values.csv), with the schematics of the charge
+circuit, K2 and the front-end cells and the extracted K1, at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 Charge circuit
 --------------
@@ -131,7 +131,7 @@ ss_cold.
    * - edge_error_ps, charge of one pulse beyond I times its width
      - 
      - 343 ps
-     - 307 (ff_hot) to 380 ps (ss_cold), equal on all four capacitors within 1 ps
+     - 307 (ff_hot) to 380 ps (ss_cold), the two values of a corner within 0.5 ps
    * - top_end_v, pair filled by four 165 ns pulses
      - 4 x 165 ns x 6 mV/ns = 3.96 V over two capacitors, about 1.98 V each
      - 1.961 V
@@ -154,12 +154,12 @@ ss_cold.
      - 0 mV
    * - hold_change_mv, change of a pair difference over 20 us (finding R12)
      - 
-     - -0.003 mV
+     - -0.0001 mV
      - -0.023 mV at ff_hot
    * - cpu_s, CPU seconds of one run
      - 
-     - 18.7 s
-     - 12.5 to 18.7 s
+     - 12.5 s
+     - 12.0 to 14.5 s
 
 The hand calculation of the charge injection takes 7 nm of gate oxide for the sg13_hv devices and
 a threshold of 0.7 V. The edge error is the same on every capacitor, so it adds a constant to both
@@ -262,11 +262,11 @@ against -11.2 ns (3.33 against 3.44 mV).
      - 1.49 V
      - 1.54 V
    * - cpu_s
-     - 187 s
-     - 260 s
-     - 167 s
-     - 308 s
+     - 205 s
+     - 292 s
      - 178 s
+     - 355 s
+     - 208 s
 
 The plan expected about 6.7 mV/ns at 50 ns edges: 2 x 6 mV/ns for one pulse of each path on a
 capacitor, times the 0.56 ns of width per ns of rise time that the pulse bench measures when both
@@ -294,3 +294,164 @@ now cancels (with an ideal voff the canh and canl pulses of the same path differ
 sizer predict carries the voff share (doc/sizer.rst, section Slope predictions), and sizer compare
 holds it against this bench. The 10 ns lines miss, so the row unbuilt:proof:slope_prediction stays
 open with them.
+
+K2
+--
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - canh and canl capacitor of the current type, connected through the charge circuit while cmp
+       is high
+   * - az
+     - in
+     - auto-zero of the three stages, inputs tied to the common level
+   * - latch
+     - in
+     - low: the output stage amplifies; high: it regenerates and holds
+   * - hsr
+     - out
+     - high when inp is below inn (the canh capacitor holds less, so canh has the higher slew rate)
+   * - ik2
+     - in
+     - 10 uA sourced by the bias mirror
+   * - pd
+     - in
+     - power-down: every current off, hsr low
+   * - vdd, vss
+     - supply
+     -
+
+K2 follows Adaptive matching of the slew rates in the CAN bus, section 6.5 (figures 6.19 and 6.20).
+Three stages amplify the difference of the two capacitors. Each is a pmos pair (12 um over 1 um in
+the first stage, 6 um over 0.5 um in the second and third) in a well of its own tied to its sources,
+with a 4.1 uA tail, nmos loads in the linear region (0.3 um over 16 um, gate at vdd), nmos diode
+clamps across the outputs (0.3 um over 0.6 um), and an nmos switch (0.3 um over 0.6 um) from each
+drain to its own gate. While az is high the switches close every stage in unity gain, and its offset
+is stored on its input capacitors (equation 6.36), 0.35 pF in the first stage and 0.1 pF in the
+second and third on each side (726 um2 of cap_cmim, against the 800 um2 of the plan). sizer derives
+the capacitor sides from k2.design. The stage outputs sit between 0.24 and 0.7 V, so the first pair
+takes the step of its inputs from the common level of the auto-zero to any capacitor voltage
+between 0.05 and 1.75 V at 3.0 V. During az the inputs are tied to vcm, the output level of a
+replica of one first-stage side, held by a MOS capacitor. The switches have no dummies: the common
+part of their charge is rejected by the next pair, and a dummy's own mismatch added to the offset
+in simulation.
+
+The output stage is a pmos pair into linear loads while latch is low. When latch rises, switches cut
+the pair and its loads off the two latch nodes, the tail current is steered to vss so that the
+mirror gate sees no step, and a cross-coupled latch regenerates. The latch is reset to equal nodes
+during az and armed only by a latch-low phase, so an auto-zero that no comparison follows does not
+decide from equal nodes. hsr is held by a gated NOR latch behind buffer inverters, which the latch
+nodes reach only while latch is high. pd takes the mirror gates to their rails and forces hsr low.
+ik2 feeds an nmos diode that is mirrored into a pmos reference for all tails. Every device that
+sees the full supply is at least 0.6 um (nmos) or 0.5 um (pmos) long, and tests/test_k2.py checks it.
+
+K2 bench
+--------
+
+benches/k2.sp connects two ideal 1 pF capacitors to K2 through bench switches, as the charge
+circuit connects its capacitors while cmp is high, and feeds ik2 from an ideal 10 uA source. The
+sequence of each comparison is that of the plan: az from 50 to 249 ns, cmp from 250 ns, latch
+rising at 300 ns and hsr read 50 ns later. az falls 0.5 ns before cmp rises, because K2 releases
+its inputs one buffer after az falls. The first slot decides on -100 mV, so the offset is measured
+after a decision as in the detector. The offset slots hold the capacitors equal until az ends, then
+connect them with latch low while a current of 19.05 nA ramps their difference down to -2 mV, up
+to 2 mV and back. The output stage's difference crosses zero on the way up and on the way down, and
+the mean of the two crossings drops the stages' delay. The change that K2 itself gives the floating
+capacitors when cmp connects them is taken off, so the offset is the difference that they must hold
+before cmp. The decision slots set the capacitors to 100 mV, -0.3 mV, -100 mV and 0.3 mV in turn, at
+a common mode of 0.2 V and again at 1.7 V, and a last auto-zero must leave hsr alone. The bench runs
+at reltol 1e-4 with a 2 ns maximum step. Against reltol 1e-5 and 0.1 ns at tt and ff_hot, on two
+mismatch samples at tt and one at ss_cold, offsets agreed within 0.0015 mV and latch delays within
+0.001 ns. The 30-sample rows run the deck up to the offset at 1.7 V alone (decisions = 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand calculation or second measurement
+     - tt
+     - Over the five corners
+   * - offset_mv, 30 samples at tt and ss_cold, sigma (stretch limit 0.35 mV)
+     - a bisection on the decisions (tests/cases/k2/bisect.sp) on six samples at tt and four at
+       ss_cold: 0.020 mV rms and at most 0.039 mV from the ramp
+     - 0.095 mV
+     - 0.082 mV at ss_cold
+   * - offset_mv, 30 samples, mean
+     - 
+     - 0.014 mV
+     - 0.012 mV at ss_cold
+   * - offset_mv and offset_low_mv without mismatch, common mode 1.7 and 0.2 V
+     - zero by symmetry
+     - -0.0002, 0.0000 mV
+     - at most 0.017 mV (ss_hot)
+   * - decision_ok, 0.3 mV of each sign right after 100 mV of the other, at 0.2 and 1.7 V
+     - 
+     - 4 of 4
+     - 4 of 4 at every corner
+   * - latch_ns, latch to a valid hsr (stretch limit 50 ns)
+     - 
+     - 1.87 ns
+     - 1.45 (ff_cold) to 2.41 ns (ss_hot)
+   * - kickback_mv, largest change of the capacitor difference from az, cmp and latch
+     - 
+     - 0.012 mV
+     - 0.012 to 0.014 mV
+   * - kickback_ns, the same at 6.7 mV per ns
+     - 
+     - 0.0018 ns
+     - 0.0017 to 0.0020 ns
+   * - idd_ua, vdd plus ik2, mean over the bench
+     - 10 uA diode + 4.1 uA reference + 4 x 4.1 uA tails + 2.1 uA replica = 32.7 uA
+     - 33.9 uA
+     - 33.4 to 34.6 uA
+   * - current with pd asserted, mean 0.5 to 1 us after pd
+     - leakage
+     - 0.66 nA
+     - 0.52 to 3.29 nA (ff_hot)
+   * - cpu_s, CPU seconds of the full run
+     - 
+     - 12.8 s
+     - 12.4 to 15.8 s
+
+The decision sense has a test of its own on the cell (tests/test_k2.py, deck tests/cases/k2/sense.sp):
+with caph 1 mV below capl hsr reads 3.299 V, and with caph 1 mV above 0.0004 V. The fault
+k2_autozero_open holds the gates of the auto-zero switches at vss, so the stages are never placed
+in unity gain. Its check runs the bench on one mismatch sample at tt and holds the offset within
+1 mV. The healthy cell passes it, and the patched cell no longer trips within the +-2 mV ramp.
+
+The residual offset sigma meets the 0.35 mV of the plan at both corners of the row. It is largest
+at ff_cold (0.232 mV in a 30-sample run by hand), where the gain of a stage falls to about 3.5
+against 5 at tt. Loads biased from an nmos diode instead of vdd held the gains at 4.6 to 5.3 at
+every corner but raised the sigma to 0.149 mV at tt and 0.140 mV at ss_cold, so they were not
+kept. The offset also depends on the decision before the previous auto-zero by up to 0.02 mV,
+because the first stage's common mode settles with time constants near 100 ns inside the 200 ns
+of az. The kT/C noise of the 0.35 pF storage capacitors, about 0.15 mV rms differential, is not
+simulated, and it is of the order of the 0.3 mV decision cases. The switch charge mismatch that
+the models do not hold is not in the figures either. The plan set 0.35 mV for 7 mV/ns; at the pair
+slope that the pair bench measures (1.97 mV/ns at 50 ns edges at tt) the 0.095 mV sigma is 0.05 ns
+of rise time.
+
+The sequencer must end az before cmp rises: if they overlap, the tie switches short the charge
+capacitors to vcm. While cmp connects them K2 loads each charge capacitor with about 40 fF, a 4%
+share of the 1 pF, which scales the difference and does not shift it.
+
+Sums against the plan
+---------------------
+
+Current, at tt from the rows of the same CI run: the bias mirror's own 30.05 uA (iref included),
+two K1 at 73.88 uA (their ibias included), the two charge currents of 6.02 uA, K2's 33.9 uA (ik2
+included) and the voff resistor and follower at 10.03 uA each add up to 243.8 uA without the logic,
+against the plan's 275 uA and the limit of 400 uA. The detector current itself is measured when the
+detector exists.
+
+Area: the two K1 as drawn (2 x 3,679.3 um2) and the plan's estimates for the rest (19,000 um2), with
+the drawn capacitors of the charge circuit (2,655 um2 against 2,800) and of K2 (726 um2 against 800)
+in place of their estimates, add up to 26,139.6 um2 against the limit of 30,000 um2. The charge
+circuit and K2 have no layout yet, so their switches and logic are still counted in the plan's
+3,000 um2 for bias, K2, logic and switches.

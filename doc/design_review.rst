@@ -225,7 +225,11 @@ Findings of the review after K1
        nodes keep returns through the shared voff node and offsets most of it (make polarity-study,
        doc/k1.rst). With the revised K1 it is 0.01 to 0.35 ns on the extracted K1, a listed miss.
        make followers-study shows that ideally buffered filter nodes raise it to 0.41 to 0.52 ns at
-       10 ns edges on the K1 of commit 5edd839, so no followers were added. Step 6: risetime_error.
+       10 ns edges on the K1 of commit 5edd839, so no followers were added. Step 5: the pair bench
+       shows what reaches the capacitors. The same voff node takes about two thirds of a one-line
+       width change out of the pair difference, so the difference for equal edges reads 0.8 ns of
+       rise time at 50 ns edges at tt, 1.7 ns at ss_cold and up to 18 ns at 10 ns edges at ff_hot
+       (rows pair_difference_10 to _100, doc/backend.rst). Step 6: risetime_error.
    * - R17
      - Two K1 as drawn take far more than the 2,000 um2 first budgeted, and the detector would
        exceed the 30,000 um2 limit.

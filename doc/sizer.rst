@@ -307,7 +307,7 @@ holds it within 2%. With the rppd pair sigma of 0.379% the simulated shift is a 
 0.539 mV at tt.
 
 The load term and the offset sigma that sizer predict gives for design/sizes.toml, with the earlier
-terms (commit ac39153) and with the present ones (commit 8464c26):
+terms (commit ac39153) and with the present ones (commit a9faf1b):
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +355,7 @@ charge_slope is I / C of one charge path. The 10 uA reference is copied through 
 the charge source of the bias mirror, each by its W m / L, which gives 10 uA x (mna/mnr = 5/5) x
 (mpch/mpr = 3/5) = 6 uA. C is the cap_cmim square of charge.design.capacitance_pf, drawn as
 frontend.square_cap draws it, at the corner's cap corner. The charge slope is then 6.001 mV/ns at
-tt, 5.457 mV/ns at the ss corners and 6.664 mV/ns at the ff corners (CI run of commit 8464c26).
+tt, 5.457 mV/ns at the ss corners and 6.664 mV/ns at the ff corners (CI run of commit a9faf1b).
 
 The pair slope is the growth of the pair difference, canh less canl, per ns of canh rise time.
 Each capacitor holds one pulse of each path, which gives::
@@ -387,7 +387,7 @@ squares at each corner to the delay bench's ramp figures delay.ramp_rise_4_ns to
 delay.ramp_rise_128_ns (4, 8, 16, 32, 64 and 128 mV/ns). The fit fails on fewer than three ramps,
 on ramps of a single slope and on a delay that does not grow as the ramp slows. The falling
 crossing has the slope threshold / (R (C + C_n)) for every edge, and its delay does not move the
-width slope. The fits to the extracted K1 (CI run of commit 8464c26):
+width slope. The fits to the extracted K1 (CI run of commit a9faf1b):
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +436,7 @@ the follower's transconductance and its capacitance to ground:
      - Value
    * - follower transconductance
      - gm of reference.mos.msf from the pmos gm/ID table at its bias of 10 uA x (mna/mnr) x
-       (mpsf/mpr) and 1.6 V of drain-source voltage, 69.9 uS at tt (CI run of commit 8464c26)
+       (mpsf/mpr) and 1.6 V of drain-source voltage, 69.9 uS at tt (CI run of commit a9faf1b)
    * - voff capacitance
      - cap_cmim of reference.design.decoupling_pf at the corner's cap corner, plus C_n for each of
        the two K1 inputs that the selectors tie to voff
@@ -444,7 +444,7 @@ the follower's transconductance and its capacitance to ground:
 FrontEnd solves the three nodes in closed form, from the eigenvalues of the network, and finds
 where each pulse crosses the threshold with an ideal comparator. The share is the change of the
 canh width less the canl width over the change of the canh width with voff held, for canh 1 ns
-slower than canl. The shares in the CI run of commit 8464c26:
+slower than canl. The shares in the CI run of commit a9faf1b:
 
 .. list-table::
    :header-rows: 1
@@ -618,7 +618,7 @@ The optimised sizes are compared in make mc-full and no longer in CI. A sigma of
 within -15% to +22% of the true sigma at 95% confidence (chi-square with 59 degrees of freedom), and
 compare prints that band beside the line.
 
-The compare table of the CI run of commit 8464c26 (K1's sign-off figures are from the extracted
+The compare table of the CI run of commit a9faf1b (K1's sign-off figures are from the extracted
 layout, the offset run from the schematic):
 
 .. list-table::
@@ -681,7 +681,7 @@ changes every sample of the same seed. In the CI run of commit ac39153, the last
 optimised sizes, their current read 71.8 against 73.13 uA (0.982) and their threshold 45.96 against
 46.52 mV (0.988) at tt.
 
-make compare took 52 s wall and 210 CPU-seconds in the CI run of commit 8464c26. It took 408
+make compare took 52 s wall and 218 CPU-seconds in the CI run of commit a9faf1b. It took 408
 CPU-seconds in the CI run of commit ac39153, which also ran the optimised sizes, and 516
 CPU-seconds in that of commit df27cd0 (8.6 CPU-minutes, about 4.2 CPU-seconds an offset run). The
 plan prices the offset prediction at 2 CPU-minutes.

@@ -59,6 +59,7 @@ Sizes that follow from an equation are never written in the file, and a file tha
 | bias_mirror mos.mpcb.l | W4/L4 = W8/(4 L8), with mos.mpr as the mirror device |
 | charge cap.ch_rd, cap.cl_rd, cap.ch_dr, cap.cl_dr | square cap_cmim of design.capacitance_pf at cap_typ |
 | charge mos.mkd | charge-injection dummy: half the width of mos.mk at its length (eq. 6.35) |
+| k2 cap.cs1, cap.cs2, cap.cs3 | square cap_cmim of design.stage1_pf, stage2_pf and stage3_pf at cap_typ, the offset storage of the three stages |
 
 Derived lengths and sides are rounded to the kit's 5 nm grid.
 
