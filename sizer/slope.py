@@ -44,26 +44,25 @@ def mirror_factor(table, key, name):
     return entry["w"] * entry.get("m", 1) / entry["l"]
 
 
-def follower_current(sizes):
-    """Bias of the voff follower: iref through the nmos copy into the pmos reference, then out
-    through the follower's source."""
+def mirror_output(sizes, output):
+    """Current of a bias mirror output: iref through the nmos copy into the pmos reference, then
+    out through the output's source, each by its W m / L."""
     table = sizes.get("bias_mirror")
     if not isinstance(table, dict):
         raise SlopeError("sizes: no bias_mirror table")
     nmos = mirror_factor(table, "bias_mirror", "mna") / mirror_factor(table, "bias_mirror", "mnr")
-    pmos = mirror_factor(table, "bias_mirror", "mpsf") / mirror_factor(table, "bias_mirror", "mpr")
+    pmos = mirror_factor(table, "bias_mirror", output) / mirror_factor(table, "bias_mirror", "mpr")
     return REFERENCE * nmos * pmos
+
+
+def follower_current(sizes):
+    """bias of the voff follower"""
+    return mirror_output(sizes, "mpsf")
 
 
 def charge_current(sizes):
-    """Charge current of one path: iref through the nmos copy into the pmos reference, then out
-    through the charge source, each by its W m / L."""
-    table = sizes.get("bias_mirror")
-    if not isinstance(table, dict):
-        raise SlopeError("sizes: no bias_mirror table")
-    nmos = mirror_factor(table, "bias_mirror", "mna") / mirror_factor(table, "bias_mirror", "mnr")
-    pmos = mirror_factor(table, "bias_mirror", "mpch") / mirror_factor(table, "bias_mirror", "mpr")
-    return REFERENCE * nmos * pmos
+    """charge current of one path"""
+    return mirror_output(sizes, "mpch")
 
 
 # capacitors and the differentiator at a corner

@@ -103,6 +103,28 @@ def write_sizes(tmp_path):
     return sizes_writer(tmp_path, ROOT / "tests" / "cases" / "sizes" / "base.toml")
 
 
+# rendered netlists
+
+def render_cell(sizes, cell, out, capsys):
+    """Writes one cell's netlist from a sizes file and returns the exit status and stderr."""
+    from sizer.__main__ import main
+
+    status = main(["netlist", "--sizes", str(sizes), "--cell", cell, "--out", str(out)])
+    return status, capsys.readouterr().err
+
+
+def device_line(text, name):
+    """The parameters of the one instance line of a netlist that starts with name."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{name} ")]
+    assert len(lines) == 1, text
+    return dict(part.split("=") for part in lines[0].split() if "=" in part)
+
+
+def microns(value):
+    assert value.endswith("u")
+    return float(value[:-1])
+
+
 # bench decks on behavioural stand-ins
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import DELETE, KIT, ROOT, run_deck, sizes_writer
+from conftest import DELETE, KIT, ROOT, device_line, microns, render_cell, run_deck, sizes_writer
 from sizer import mismatch
 from sizer.__main__ import main
 
@@ -30,19 +30,7 @@ def write_design(tmp_path):
 
 
 def render(sizes, out, capsys):
-    status = main(["netlist", "--sizes", str(sizes), "--cell", "charge", "--out", str(out)])
-    return status, capsys.readouterr().err
-
-
-def device_line(text, name):
-    lines = [line for line in text.splitlines() if line.startswith(f"{name} ")]
-    assert len(lines) == 1, text
-    return dict(part.split("=") for part in lines[0].split() if "=" in part)
-
-
-def microns(value):
-    assert value.endswith("u")
-    return float(value[:-1])
+    return render_cell(sizes, "charge", out, capsys)
 
 
 # derived sizes

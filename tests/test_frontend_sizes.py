@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from conftest import DELETE, ROOT, dump_toml, set_key, sizes_writer
+from conftest import DELETE, ROOT, device_line, dump_toml, microns, render_cell, set_key, sizes_writer
 from sizer import mismatch, netlist
 from sizer.__main__ import main
 
@@ -16,21 +16,6 @@ FRONT_END = ("bias_mirror", "reference", "differentiator", "input_selector")
 def write_design(tmp_path):
     return sizes_writer(tmp_path, SIZES)
 
-
-def render_cell(sizes, cell, out, capsys):
-    status = main(["netlist", "--sizes", str(sizes), "--cell", cell, "--out", str(out)])
-    return status, capsys.readouterr().err
-
-
-def device_line(text, name):
-    lines = [line for line in text.splitlines() if line.startswith(f"{name} ")]
-    assert len(lines) == 1, text
-    return dict(part.split("=") for part in lines[0].split() if "=" in part)
-
-
-def microns(value):
-    assert value.endswith("u")
-    return float(value[:-1])
 
 
 # derived sizes
