@@ -67,17 +67,19 @@ def charge_current(sizes):
 
 # capacitors and the differentiator at a corner
 
-def design_capacitance(sizes, cell):
-    value = sizes.get(cell, {}).get("design", {}).get("capacitance_pf")
+def square_capacitance(sizes, kit, corner, cell, key):
+    """A cap_cmim square of a cell's design value in pF, drawn as frontend.square_cap draws it,
+    at the corner's cap corner."""
+    value = sizes.get(cell, {}).get("design", {}).get(key)
     if not netlist.is_number(value) or not math.isfinite(value) or value <= 0:
-        raise SlopeError(f"sizes: {cell}.design.capacitance_pf must be a positive number, not {value!r}")
-    return value * 1e-12
+        raise SlopeError(f"sizes: {cell}.design.{key} must be a positive number, not {value!r}")
+    side = frontend.on_grid(kit.cmim.square_side(value * 1e-12))
+    return kit.cmim.capacitance(side, side, corner.get("cap", "typ"))
 
 
 def charge_capacitance(sizes, kit, corner):
-    """The charge cell's cap_cmim at the corner's cap corner, drawn as frontend.square_cap draws it."""
-    side = frontend.on_grid(kit.cmim.square_side(design_capacitance(sizes, "charge")))
-    return kit.cmim.capacitance(side, side, corner.get("cap", "typ"))
+    """one charge capacitor"""
+    return square_capacitance(sizes, kit, corner, "charge", "capacitance_pf")
 
 
 def differentiator(sizes, kit, corner):
@@ -94,12 +96,8 @@ def differentiator(sizes, kit, corner):
 
 
 def decoupling(sizes, kit, corner):
-    """The voff decoupling cap_cmim at the corner, drawn as frontend.square_cap draws it."""
-    value = sizes.get("reference", {}).get("design", {}).get("decoupling_pf")
-    if not netlist.is_number(value) or not math.isfinite(value) or value <= 0:
-        raise SlopeError(f"sizes: reference.design.decoupling_pf must be a positive number, not {value!r}")
-    side = frontend.on_grid(kit.cmim.square_side(value * 1e-12))
-    return kit.cmim.capacitance(side, side, corner.get("cap", "typ"))
+    """the voff decoupling capacitor"""
+    return square_capacitance(sizes, kit, corner, "reference", "decoupling_pf")
 
 
 # the two filter nodes and voff
