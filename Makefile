@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 
 .PHONY: all venv tools netlist layout guard-ring lvs-kit op-check signoff test clean \
 	gmid predict optimise compare compare-offset compare-optimised mc-full followers-study \
-	polarity-study
+	polarity-study pair settings-study
 
 all: signoff
 
@@ -72,19 +72,42 @@ compare-optimised: venv
 		--seed $(COMPARE_SEED) --out build/compare/optimised_tt -j $(JOBS)
 
 # the slopes take K1's ramp delays and the filter node capacitance from the sign-off run. the
-# pair slopes are compared on their own and fail the target only once signoff/pending no longer
-# lists their proof. both tables are printed whatever the first one gives
-PAIR_FIGURES := pair_slope_10,pair_slope_50,pair_slope_100
-PAIR_PROOF := unbuilt:proof:slope_prediction
+# detector's capacitor slope and the detector current are compared on their own, and each fails
+# the target only once signoff/pending no longer lists its proof. a figure that the sign-off run
+# does not hold yet is printed as missing and gates in the same way. every table is printed
+# whatever the ones before it give
+SLOPE_PROOF := unbuilt:proof:slope_prediction
+CAPACITOR_FIGURES := capacitor_slope
+CAPACITOR_EDGES := edge=10n,50n,100n
+CURRENT_FIGURES := detector_current
+CURRENT_PROOF := unbuilt:proof:current_prediction
 
 compare: gmid compare-offset
 	$(PYTHON) -m sizer predict --verbose --slopes $(SIGNOFF_VALUES)
 	@status=0; \
 	$(PYTHON) -m sizer compare --signoff $(SIGNOFF_VALUES) --figures k1_current,k1_threshold,charge_slope \
 		|| status=1; \
-	$(PYTHON) -m sizer compare --signoff $(SIGNOFF_VALUES) --figures $(PAIR_FIGURES) \
-		--offset '' --pending $(PAIR_PROOF) || status=1; \
+	$(PYTHON) -m sizer compare --signoff $(SIGNOFF_VALUES) --figures $(CAPACITOR_FIGURES) --at $(CAPACITOR_EDGES) \
+		--offset '' --pending $(SLOPE_PROOF) || status=1; \
+	$(PYTHON) -m sizer compare --signoff $(SIGNOFF_VALUES) --figures $(CURRENT_FIGURES) \
+		--offset '' --pending $(CURRENT_PROOF) || status=1; \
 	exit $$status
+
+# outside CI: the accumulated pair of the front end and the charge circuit at five corners, and
+# its slopes against the predictions, which take K1's delays from a sign-off run (make signoff)
+PAIR_FIGURES := pair_slope_10,pair_slope_50,pair_slope_100
+PAIR_VALUES := build/pair/spec/values.csv
+
+pair: gmid netlist
+	signoff sim signoff/pair.toml pair --out build/pair -j $(JOBS)
+	$(PYTHON) -m sizer predict --verbose --slopes $(SIGNOFF_VALUES)
+	$(PYTHON) -m sizer compare --signoff $(PAIR_VALUES) --figures $(PAIR_FIGURES) --offset ''
+
+# outside CI: the transient settings of the detector benches, 34 transitions at tt with the
+# extracted K1 at each setting (doc/detector.rst)
+settings-study: venv netlist
+	signoff extract signoff/detector.toml k1
+	$(PYTHON) benches/study/settings.py --out build/study/settings -j $(JOBS)
 
 # outside CI: the offset prediction against 200 samples at tt and the two extreme corners, and the
 # optimised sizes against their own 60-sample run at tt. both tables are printed whatever the

@@ -183,6 +183,10 @@ steering switch per pair on every path, with no node shared between the pairs, w
 Accumulated pair
 ----------------
 
+Since the detector schematic exists, the risetime bench measures the same differences on the
+whole detector (doc/detector.rst), and the pair bench has left the sign-off run. It runs with
+``make pair`` from signoff/pair.toml, and its figures below are those of the CI run named above.
+
 benches/pair.sp runs the front end, both K1 and the charge circuit for two transitions of each
 type, one in each swap state, with equal edges of 10, 25, 50 and 100 ns, and again with canh 1 ns
 slower. A case has four slots of 330 ns with the edge 50 ns into the slot, then both pairs are

@@ -39,8 +39,11 @@ Findings of the plan review
      - high
      - The driver holds the swings within 1% at every corner. The sensitivity (0.28 ns per 1%) is
        in the budget and will be in the datasheet.
-     - Step 6: risetime case with 5% unequal swings (swing_sensitivity row). Step 9: the loop
-       bench prints the swing mismatch. Not built yet.
+     - The risetime bench's case with CANH swinging 1.05 V against 1.00 V of CANL
+       (swing_sensitivity row, risetime.swing_ns_pct). On the schematic at tt it reads 2.46 to
+       2.55 ns per 1% at 50 ns edges and 4.27 to 4.28 ns at 10 ns (signoff sim by hand,
+       doc/detector.rst), nine to fifteen times the plan's 0.28 ns, because the pair slope is a
+       third of the plan's. Step 9: the loop bench prints the swing mismatch. Not built yet.
    * - R3
      - dir and swap switched after the bus edge had begun, because TX reaches the sequencer 50 to
        75 ns late, so htd was decided by the selector skew.
@@ -145,8 +148,10 @@ Findings of the plan review
      - The reference outside the block is switched off by pd, so the pin carries no current. K1
        pulls its ibias pin and its mirror gates to vss under pd, which is only correct with that
        reference switched off.
-     - Step 6: supply bench checks the iref current under pd on the detector schematic. Step 10:
-       powerdown_current row on the extracted detector. Not built yet.
+     - The supply bench switches the outside reference off with pd and prints the iref pin
+       current in pd (iref_pd_ua, 0 at every corner run) beside ipd_ua (4.7 nA at tt and 22 nA at
+       ff_hot on the schematic, by hand, doc/detector.rst). Step 10: powerdown_current row on the
+       extracted detector. Not built yet.
 
 Cases of the second review
 --------------------------
@@ -182,8 +187,13 @@ Cases of the second review
      - The two fired latches are reset before every edge, once dir and swap have settled, by a
        signal separate from clear. The sequencer checks seen after each measurement and drops the
        pair where either fails.
-     - Steps 6 and 8: the delay latch and the sequencer carry this rule, with an Icarus test of a
-       missing pulse after a measurement that fired both paths. Not built yet.
+     - The delay latch has a fired latch per path, set by the level of its K1 output and held
+       reset while arm is high, and seen is their AND (doc/detector.rst). tests/test_delay_latch.py
+       shows seen low after one pulse and high for a pulse that outlasts arm, and the decision
+       bench holds both cases on the detector. At 10 ns edges the silent path's K1 fires from the
+       voff bounce, so seen reads high without the second edge, a listed miss of the decision
+       bench. Step 8: the sequencer's Icarus test of a missing pulse after a measurement that
+       fired both paths. Not built yet.
    * - D3
      - The K1 threshold is an offset current over the gm of the input pair. The case expected a
        fixed tail current to let gm fall by 1.5 times from -40 to 125 C, and the threshold to run
@@ -291,8 +301,11 @@ Findings of the review after the front end
        CI run of commit ac39153). The pulse
        bench's settings were compared with a run at reltol 1e-5 and 0.1 ns steps, and reltol was
        tightened to 5e-5 (doc/frontend.rst, section Pulses). Step 6: timed 34-transition run and
-       settings study on the detector schematic. Step 9: calibrated against full loop in CI. Not
-       built yet.
+       settings study on the detector schematic: benches/study/settings.py, 34 transitions with
+       the extracted K1 at twelve settings (doc/detector.rst, section Transient settings). Every
+       detector bench runs at the cheapest setting within 0.02 ns of the reference, reltol 1e-5
+       with a 5 ns maximum step and KLU, 21.7 CPU-seconds per transition at tt. Step 9:
+       calibrated against full loop in CI. Not built yet.
    * - R22
      - The slew budget did not close: 0.2 ns of polarity width allowed at ff_hot gives 0.79 ns of
        systematic error, a whole trim step.
@@ -312,8 +325,11 @@ Findings of the review after the front end
        mismatch 0.15 ns sigma.
      - The pulse bench rows pulse_lead_difference_10 to _100, the 50 ns row at 0.1 ns. On the
        revised K1 the 50 ns figure is 0.02 to 0.135 ns (extracted), against 0.03 to 0.24 ns
-       before, and misses at ss_cold (0.104 ns) and ff_hot (0.135 ns). Step 6: decision bench at
-       50 ns edges. Step 9: lockpoint rows. Not built yet.
+       before, and misses at ss_cold (0.104 ns) and ff_hot (0.135 ns). The decision bench
+       prints the htd decision point of each transition type at 10 and 50 ns edges (rows
+       decision_point_rd and decision_point_dr against one delay step), and the delay latch's own
+       dead zone is -0.009 to -0.016 ns (tests/test_delay_latch.py). Step 9: lockpoint rows. Not
+       built yet.
    * - R24
      - One bias shared by both paths would carry the positive-pulse K1's 0.42 V tail kick into the
        negative-pulse K1, and a compaction after the back end would change K1 under calibrated

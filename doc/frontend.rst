@@ -457,14 +457,15 @@ Line capacitance
 ----------------
 
 The cin bench drives each line with 1 V at 1 MHz in each of the four selector states and prints the
-capacitance from the imaginary part of the line current. It is 0.943 pF at tt for both lines and
-every state, 0.850 to 1.031 pF over the five corners, against the 2 pF limit of line_capacitance.
+capacitance from the imaginary part of the line current. It now runs on the whole detector
+(doc/detector.rst). On the front end alone it read 0.943 pF at tt for both lines and every state,
+0.850 to 1.031 pF over the five corners, against the 2 pF limit of line_capacitance, and the
+detector reads the same, so the back end adds nothing at the lines.
 The schematic has no bottom-plate capacitance: the kit adds the cap_cmim plates' parasitics only
 in extraction. The switch and K1 gate capacitance reach the line only through the filter node,
 which R holds near voff at 1 MHz, so by hand the line sees C / (1 + (w C R')^2), where R' is R plus
 the impedance of voff (cin.voff_kohm, 13.2 kOhm at tt): 1 pF / (1 + (2 pi 1 MHz x 1 pF x 29.2
-kOhm)^2) = 0.967 pF, 2.5% above the bench, because the impedance of voff is taken as resistive. The
-line_capacitance row stays pending until the detector is laid out.
+kOhm)^2) = 0.967 pF, 2.5% above the bench, because the impedance of voff is taken as resistive.
 
 Bus step
 --------
@@ -500,8 +501,8 @@ CPU time
 The front-end benches add 26 runs to the sign-off (five benches at five corners, and the pulse bench
 at ff_hot with 3.0 V) and 20 offset runs (k1_common_mode). Since the K1 revision the pulse bench runs
 24 slots at reltol 5e-5, about 43 CPU-seconds with the K1 schematic against 26 to 28 for the 16
-slots at 1e-4 (by hand), and the bus_step and cin benches take 25 and 13 CPU-seconds with the K1
-schematic (by hand, on the front-end commit).
+slots at 1e-4 (by hand), and the bus_step and cin benches took 25 and 13 CPU-seconds with the K1
+schematic (by hand, on the front-end commit), before the cin bench moved to the detector.
 
 In the CI run of commit ac39153 on a fresh clone with an empty HOME, the sign-off took 1,498
 CPU-seconds (its spec group 1,016, its faults 423), and the whole of .ci/run took 37.8 CPU-minutes

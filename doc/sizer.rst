@@ -483,6 +483,53 @@ The voff share is taken at the filter node and multiplied by K1's width slope. T
 fails at 10 ns edges, where the measured pair slope is small, and the prediction misses there at
 every compared corner (section Compare).
 
+Current prediction
+------------------
+
+When the sizes hold a detector table, ``sizer predict`` adds detector_current at the corners of
+its row (tt, ss_hot, ff_cold and ff_hot), the mean current from vdd and into iref over the supply
+bench's bits. It is the sum of the block currents of sizer/current.py, and ``--verbose`` prints
+each of them. Every mirror copies by W m / L of its size tables, and iref is 10 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+     - At the design sizes
+   * - bias mirror
+     - iref, and its copies through mna into the pmos reference and through mnb into the cascode bias
+     - 30 uA
+   * - voff resistor and follower
+     - the mirror outputs mpvr and mpsf
+     - 10 and 10 uA
+   * - K1, two paths
+     - K1's own current prediction (k1_current) at the bias of mpk1
+     - 2 x 72.6 uA at tt
+   * - charge, two paths
+     - the output mpch, steered continuously
+     - 2 x 6 uA
+   * - K2
+     - ik2 from mpk2, its copy through k2.mos.mbr into the pmos reference, and the copies of that
+       into the tails of the four stages and the replica of stage 1
+     - 32 uA
+   * - logic
+     - C V f of the gate capacitance that switches with the sequence or a K1 output, each gate
+       charged once a bit at 1 Mbit/s
+     - 3.2 uA at tt
+
+The logic's gate area is W L m of each device that the table ``LOGIC`` names, counted in the
+rendered templates and in the instances of the detector, at the oxide capacitance of the kit's
+toxo (4.65 fF/um2 for sg13_hv_nmos and 4.97 fF/um2 for sg13_hv_pmos at mos_tt). Overlap, junction
+and wiring capacitance and the crossover current of K1's output inverters are left out, so this
+term is low. It is near 1% of the total.
+
+The prediction at the design sizes is 242.5 uA at tt, 242.2 uA at ss_hot, 243.7 uA at ff_cold and
+242.4 uA at ff_hot. sizer compare holds it against the supply bench's idd_ua at tt, ss_hot and
+ff_cold, and these lines do not gate while signoff/pending lists unbuilt:proof:current_prediction.
+tests/test_predict.py recomputes the sum by hand from mirror ratios other than those of the design
+and the logic capacitance of a small template.
+
 Optimiser
 ---------
 

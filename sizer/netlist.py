@@ -44,6 +44,8 @@ CELLS = {
     "input_selector": Cell("input_selector", ("mos",), "input_selector"),
     "charge": Cell("charge", ("design", "mos", "cap"), "charge"),
     "k2": Cell("k2", ("design", "mos", "cap"), "k2"),
+    "delay_latch": Cell("delay_latch", ("mos",), "delay_latch"),
+    "detector": Cell("detector", ("mos",), "detector"),
 }
 CELL_TABLES = {cell.table: cell for cell in CELLS.values() if cell.table}
 

@@ -1,6 +1,8 @@
+import copy
 import math
 import sys
 
+from . import current as supply
 from . import equations, gmid, mismatch, netlist, slope
 
 DEFAULT_CONFIG = "signoff/detector.toml"
@@ -268,7 +270,8 @@ def follower_conductance(sizes, pmos):
 
 
 def predict_slopes(sizes, config_path, tables, coefficients, signoff_values):
-    """(corner, figure, value, unit) rows of the charge and pair slopes at the corners of their rows.
+    """(corner, figure, value, unit) rows of the charge and pair slopes at the corners of their rows,
+    and of the capacitor slope at each corner and edge of its row, its corner written as "tt edge=10n".
     K1's threshold is its own prediction, and its ramp delays and the filter node capacitance come
     from the sign-off run's values."""
     corners, rows = read_config(config_path)
@@ -278,31 +281,77 @@ def predict_slopes(sizes, config_path, tables, coefficients, signoff_values):
             if name not in corners:
                 raise PredictError(f"row {figure} names corner {name}, which the configuration does not define")
             wanted.setdefault(name, []).append(figure)
+    capacitor = {}
+    for name in figure_corners(rows, slope.CAPACITOR_FIGURE):
+        if name not in corners:
+            raise PredictError(f"row {slope.CAPACITOR_FIGURE} names corner {name}, which the configuration "
+                               "does not define")
+        capacitor[name] = rows[slope.CAPACITOR_FIGURE]
 
     results, details = [], {}
     try:
         run = slope.SignoffFigures(signoff_values, rows)
         for name in corners:
-            if name not in wanted:
+            if name not in wanted and name not in capacitor:
                 continue
             corner = corners[name]
+            edges = slope.capacitor_edges(capacitor[name]) if name in capacitor else []
             charge = slope.charge_point(sizes, coefficients, corner)
             pair = {"edges": {}}
-            edges = [figure for figure in wanted[name] if figure in slope.EDGES_NS]
-            if edges:
+            pairs = [figure for figure in slope.EDGES_NS
+                     if figure in wanted.get(name, []) or figure in {pair for _, pair in edges}]
+            if pairs:
                 k1, _, _ = k1_figures(sizes, tables.get("nmos", name), tables.get("pmos", name), coefficients, corner)
-                pair = slope.pair_point(sizes, coefficients, corner, k1["k1_threshold"] * 1e-3, run, edges,
+                pair = slope.pair_point(sizes, coefficients, corner, k1["k1_threshold"] * 1e-3, run, pairs,
                                         follower_conductance(sizes, tables.get("pmos", name)))
             details[name] = (charge, pair)
             values = slope.slope_figures(charge, pair)
-            for figure in wanted[name]:
+            for figure in wanted.get(name, []):
                 results.append((name, figure, values[figure], slope.FIGURES[figure]))
+            for suffix, figure in edges:
+                results.append((f"{name} {suffix}", slope.CAPACITOR_FIGURE, values[figure], slope.FIGURES[figure]))
     except slope.SlopeError as error:
         raise PredictError(str(error)) from None
     except gmid.GmidError as error:
         raise PredictError(f"{name}: {error}") from None
     except KeyError as error:
         raise PredictError(f"sizes: no {error.args[0]} where the slopes need one") from None
+    return results, details
+
+
+def k1_at_bias(sizes):
+    """K1's sizes with its bias at the current that the detector's bias mirror gives it"""
+    sizes = copy.deepcopy(sizes)
+    sizes.setdefault("bias", {})["ibias"] = supply.k1_bias(sizes) * 1e6
+    return sizes
+
+
+def predict_current(sizes, config_path, tables, coefficients, oxide):
+    """(corner, figure, value, unit) rows of the detector current at the corners of its row, and the
+    block currents of each corner"""
+    corners, rows = read_config(config_path)
+    names = figure_corners(rows, supply.FIGURE)
+    for name in names:
+        if name not in corners:
+            raise PredictError(f"row {supply.FIGURE} names corner {name}, which the configuration does not define")
+
+    results, details = [], {}
+    try:
+        k1_sizes = k1_at_bias(sizes)
+        capacitance = supply.logic_capacitance(sizes, oxide, coefficients)
+        for name in names:
+            corner = corners[name]
+            k1, _, _ = k1_figures(k1_sizes, tables.get("nmos", name), tables.get("pmos", name), coefficients, corner)
+            terms = supply.block_currents(sizes, k1["k1_current"] * 1e-6,
+                                          supply.logic_current(capacitance, corner["vdd"]))
+            details[name] = terms
+            results.append((name, supply.FIGURE, sum(terms.values()) * 1e6, supply.UNIT))
+    except supply.CurrentError as error:
+        raise PredictError(str(error)) from None
+    except gmid.GmidError as error:
+        raise PredictError(f"{name}: {error}") from None
+    except KeyError as error:
+        raise PredictError(f"sizes: no {error.args[0]} where the detector current needs one") from None
     return results, details
 
 
@@ -347,6 +396,12 @@ def print_slope_details(details, file=sys.stdout):
                   f"with voff held, share {edge.voff.factor:.3f}", file=file)
 
 
+def print_current_details(details, file=None):
+    for name, terms in details.items():
+        parts = ", ".join(f"{term} {value * 1e6:.2f}" for term, value in terms.items())
+        print(f"{name}: detector current {sum(terms.values()) * 1e6:.2f} uA: {parts} uA", file=file)
+
+
 def run(args):
     try:
         sizes = netlist.load_sizes(args.sizes)
@@ -361,7 +416,14 @@ def run(args):
         if args.slopes:
             slope_rows, slope_details = predict_slopes(sizes, args.config, tables, coefficients, args.slopes)
             rows += slope_rows
-    except (PredictError, netlist.SizesError, mismatch.MismatchError) as error:
+
+        # sizes of K1 alone (design/sizes.optimised.toml) describe no detector
+        current_details = {}
+        if "detector" in sizes:
+            current_rows, current_details = predict_current(sizes, args.config, tables, coefficients,
+                                                            supply.oxide_capacitance())
+            rows += current_rows
+    except (PredictError, supply.CurrentError, netlist.SizesError, mismatch.MismatchError) as error:
         print(f"sizer predict: {error}", file=sys.stderr)
         print(f"sizer predict: {args.out} not written", file=sys.stderr)
         return 1
@@ -372,15 +434,20 @@ def run(args):
     if args.verbose:
         print_details(details)
         print_slope_details(slope_details)
+        print_current_details(current_details)
+    width = max([8] + [len(corner) for corner, _, _, _ in rows])
     for corner, figure, value, unit in rows:
-        print(f"sizer predict: {figure:16s} {corner:8s} {value:9.4g} {unit}")
+        print(f"sizer predict: {figure:16s} {corner:{width}s} {value:9.4g} {unit}")
+    if "detector" not in sizes:
+        print(f"sizer predict: {args.sizes} has no detector table, so {supply.FIGURE} is not predicted")
     print(f"sizer predict: wrote {args.out}")
     return 0
 
 
 def add_parser(commands):
-    parser = commands.add_parser("predict", help="predict K1's offset sigma, threshold and current, and the "
-                                                 "charge and pair slopes, per corner")
+    parser = commands.add_parser("predict", help="predict K1's offset sigma, threshold and current, the "
+                                                 "detector current, and the charge, pair and capacitor slopes, "
+                                                 "per corner")
     parser.add_argument("--sizes", default=netlist.DEFAULT_SIZES, help=f"sizes file (default {netlist.DEFAULT_SIZES})")
     parser.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration (default {DEFAULT_CONFIG})")
     parser.add_argument("--tables", default=DEFAULT_TABLES, help=f"gm/ID tables (default {DEFAULT_TABLES})")

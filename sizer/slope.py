@@ -22,6 +22,11 @@ FIGURES = {
 }
 EDGES_NS = {"pair_slope_10": 10, "pair_slope_50": 50, "pair_slope_100": 100}
 
+# the risetime bench's capacitor difference per ns of canh rise time, a row run at several edges.
+# Each capacitor of the detector holds one pulse of each path, as in the pair bench, so it is the
+# pair slope of the same edge
+CAPACITOR_FIGURE = "capacitor_slope"
+
 # rows of the sign-off run that the pair slopes read
 RAMP_FIGURE = re.compile(r"^delay\.ramp_rise_(\d+(?:\.\d+)?)_ns$")
 NODE_FIGURE = "pulse.node_pf"
@@ -247,11 +252,16 @@ class SignoffFigures:
             self.values = compare.read_values(path, set(self.ramps) | {self.node})
         except compare.CompareError as error:
             raise SlopeError(str(error)) from None
+        for (row, (corner, settings)), found in self.values.items():
+            if len(found) > 1:
+                where = " ".join([corner] + [f"{name}={value}" for name, value in settings])
+                raise SlopeError(f"{path}: {row} at {where} is given twice")
 
     def value(self, row, corner, unit):
-        if (row, corner) not in self.values:
+        found = self.values.get((row, (corner, ())))
+        if not found:
             raise SlopeError(f"{self.path}: no {row} at {corner}")
-        value, given, _, _ = self.values[(row, corner)]
+        value, given, _, _ = found[0]
         if given != unit:
             raise SlopeError(f"{self.path}: {row} at {corner} is in {given}, not {unit}")
         return value
@@ -265,6 +275,26 @@ class SignoffFigures:
         if value < 0:
             raise SlopeError(f"{self.path}: {self.node} at {corner} is negative ({value:g} pF)")
         return value * 1e-12
+
+
+def capacitor_edges(row):
+    """(where suffix, pair figure) of each edge of the capacitor slope's row that has a pair slope.
+    Edges without one (25 ns) are not predicted."""
+    edges = row.get("at", {}).get("edge") if isinstance(row.get("at"), dict) else None
+    if isinstance(edges, (str, int, float)):
+        edges = [edges]
+    if not edges:
+        raise SlopeError(f"row {row.get('name')} has no at = {{ edge = [...] }}")
+    figures = {edge: figure for figure, edge in EDGES_NS.items()}
+    found = []
+    for edge in edges:
+        seconds = compare.spice_number(str(edge))
+        if seconds is None or seconds <= 0:
+            raise SlopeError(f"row {row.get('name')}: edge {edge!r} is not a time")
+        figure = figures.get(round(seconds * 1e9, 6))
+        if figure:
+            found.append((f"edge={edge}", figure))
+    return found
 
 
 # figures

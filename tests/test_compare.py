@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from sizer import __main__ as cli
@@ -141,8 +143,12 @@ def test_garbled_prediction_row_fails(tmp_path, capsys, row):
     ("values.csv", "row,where,value,unit,netlist", "row,where,value", "header"),
     ("k1.csv", "tt,k1_current,74.0,uA\n", "tt,k1_current,74.0,uA\ntt,k1_current,75.0,uA\n", "given twice"),
     ("values.csv", "k1_current,tt,74.0,uA", "k1_current,tt,74.0,mA", "predicted in uA, simulated in mA"),
-    ("values.csv", "k1_current,tt,74.0,uA,layout\n", "k1_current,tt,74.0,uA,layout\nk1_current,tt,75.0,uA,layout\n",
-     "k1_current at tt is given twice"),
+    ("values.csv", "k1_current,tt,74.0,uA,layout\n", "k1_current,tt,74.0,uA,layout\nk1_current,tt,75.0,mA,layout\n",
+     "predicted in uA, simulated in mA"),
+    ("values.csv", "k1_current,tt,74.0,uA,layout\n", "k1_current,tt edge,74.0,uA,layout\n",
+     "has a setting 'edge' that is not NAME=VALUE"),
+    ("values.csv", "k1_current,tt,74.0,uA,layout\n", "k1_current,,74.0,uA,layout\n", "'' names no corner"),
+    ("k1.csv", "tt,k1_current,74.0,uA\n", "tt vdd=3.3 vdd=3.0,k1_current,74.0,uA\n", "sets vdd twice"),
 ])
 def test_edited_input_fails(tmp_path, capsys, name, old, new, message):
     args = write(tmp_path)
@@ -223,7 +229,7 @@ def test_missing_slope_prediction_at_a_corner_fails(tmp_path, capsys):
     ("pair_slope_50,tt,6.9,mV/ns", "pair_slope_50,tt,inf,mV/ns", "'inf' is not finite"),
     ("charge_slope,tt,6.0,mV/ns", "charge_slope,tt,6.0,mV/us", "predicted in mV/ns, simulated in mV/us"),
     ("pair_slope_10,tt,4.6,mV/ns,schematic\n",
-     "pair_slope_10,tt,4.6,mV/ns,schematic\npair_slope_10,tt,4.7,mV/ns,schematic\n", "pair_slope_10 at tt is given twice"),
+     "pair_slope_10,tt,4.6,mV/ns,schematic\npair_slope_10,tt,four,mV/ns,schematic\n", "'four' is not a number"),
 ])
 def test_garbled_simulated_slope_fails(tmp_path, capsys, old, new, message):
     args = write(tmp_path)
@@ -323,3 +329,260 @@ def test_pending_does_not_excuse_a_missing_value(tmp_path, capsys):
 def test_pending_list_is_not_read_without_a_key(tmp_path, capsys):
     args = write(tmp_path) + ["--pending-list", str(tmp_path / "none")]
     assert cli.main(args) == 0, capsys.readouterr().err
+
+
+# a figure printed more than once at a corner: each value is held, and the line shows the worst
+
+@pytest.mark.parametrize("first, second", [(74.0, 95.0), (95.0, 74.0)])
+def test_worst_of_several_values_misses(tmp_path, capsys, first, second):
+    args = write(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(path.read_text().replace(
+        "k1_current,tt,74.0,uA,layout\n", f"k1_current,tt,{first},uA,layout\nk1_current,tt,{second},uA,schematic\n"))
+    assert cli.main(args) == 1
+    captured = capsys.readouterr()
+    line = next(line for line in captured.out.splitlines() if "k1_current       tt" in line)
+    assert "simulated        95 uA" in line and "ratio  0.779  MISS" in line
+    assert "worst of 2" in line
+    assert "1 of 13 outside 20%" in captured.err
+
+
+@pytest.mark.parametrize("first, second", [(74.0, 80.0), (80.0, 74.0)])
+def test_worst_of_several_values_within_the_band_passes(tmp_path, capsys, first, second):
+    args = write(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(path.read_text().replace(
+        "k1_current,tt,74.0,uA,layout\n", f"k1_current,tt,{first},uA,layout\nk1_current,tt,{second},uA,layout\n"))
+    assert cli.main(args) == 0, capsys.readouterr().err
+    line = next(line for line in capsys.readouterr().out.splitlines() if "k1_current       tt" in line)
+    assert "simulated        80 uA" in line and "ratio  0.925  within 20% (worst of 2, layout)" in line
+
+
+@pytest.mark.parametrize("first, second", [(64.0, 86.0), (86.0, 64.0)])
+def test_worst_of_values_on_both_sides_is_the_larger_difference(tmp_path, capsys, first, second):
+    # 74 / 64 is 1.156 and 74 / 86 is 0.860, 15.6% against 14.0%
+    args = write(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(path.read_text().replace(
+        "k1_current,tt,74.0,uA,layout\n", f"k1_current,tt,{first},uA,layout\nk1_current,tt,{second},uA,layout\n"))
+    assert cli.main(args) == 0, capsys.readouterr().err
+    line = next(line for line in capsys.readouterr().out.splitlines() if "k1_current       tt" in line)
+    assert "simulated        64 uA" in line and "ratio  1.156" in line
+
+
+# the detector current against the supply bench, pending while its proof is
+
+CURRENT_PROOF = "unbuilt:proof:current_prediction"
+CURRENT_PENDING = f"""# open items
+detector:spec:detector_current            the detector and its supply testbench are not built yet
+{CURRENT_PROOF}          predicted detector current against ngspice within 20%
+"""
+CURRENT_PREDICTIONS = """corner,figure,value,unit
+tt,detector_current,{tt},uA
+ss_hot,detector_current,242.2,uA
+ff_cold,detector_current,243.7,uA
+ff_hot,detector_current,242.4,uA
+"""
+CURRENT_VALUES = """row,where,value,unit,netlist
+k1_current,tt,73.88,uA,layout
+detector_current,tt,{tt},uA,schematic
+detector_current,ss_hot,243.0,uA,schematic
+detector_current,ff_cold,245.1,uA,schematic
+detector_current,ff_hot,244.2,uA,schematic
+"""
+
+
+def current_args(tmp_path, predicted=242.5, simulated=243.8, values=True, pending=CURRENT_PENDING, key=CURRENT_PROOF):
+    (tmp_path / "k1.csv").write_text(CURRENT_PREDICTIONS.format(tt=predicted))
+    text = CURRENT_VALUES.format(tt=simulated)
+    if not values:
+        text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("detector_current,"))
+    (tmp_path / "values.csv").write_text(text)
+    (tmp_path / "pending").write_text(pending)
+    args = ["compare", "--predictions", str(tmp_path / "k1.csv"), "--signoff", str(tmp_path / "values.csv"),
+            "--figures", "detector_current", "--offset", "", "--pending-list", str(tmp_path / "pending")]
+    return args + (["--pending", key] if key else [])
+
+
+def test_detector_current_within_the_band_passes(tmp_path, capsys):
+    assert cli.main(current_args(tmp_path, key="")) == 0, capsys.readouterr().err
+    out = capsys.readouterr().out
+    assert "3 of 3 within 20%" in out
+    assert "detector_current ff_hot" not in out
+    assert "detector_current tt       predicted     242.5 uA    simulated     243.8 uA    ratio  0.995" in out
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (243.8 * 1.201, 243.8), (243.8 * 0.799, 243.8), (243.8, 243.8 / 1.201), (243.8, 243.8 / 0.799)])
+def test_detector_current_just_past_the_band_fails(tmp_path, capsys, predicted, simulated):
+    assert cli.main(current_args(tmp_path, predicted=predicted, simulated=simulated, key="")) == 1
+    captured = capsys.readouterr()
+    assert "MISS" in next(line for line in captured.out.splitlines() if "detector_current tt" in line)
+    assert "1 of 3 outside 20%" in captured.err
+
+
+@pytest.mark.parametrize("predicted", [243.8 * 1.199, 243.8 * 0.801])
+def test_detector_current_just_inside_the_band_passes(tmp_path, capsys, predicted):
+    assert cli.main(current_args(tmp_path, predicted=predicted, key="")) == 0, capsys.readouterr().err
+
+
+def test_detector_current_miss_is_pending_while_its_proof_is(tmp_path, capsys):
+    assert cli.main(current_args(tmp_path, predicted=243.8 * 1.201)) == 0
+    assert f"1 of 3 outside 20%. PENDING, these lines do not gate while {tmp_path / 'pending'} lists " \
+           f"{CURRENT_PROOF}" in capsys.readouterr().out
+
+
+def test_missing_detector_current_fails(tmp_path, capsys):
+    assert cli.main(current_args(tmp_path, values=False, key="")) == 1
+    captured = capsys.readouterr()
+    lines = [line for line in captured.out.splitlines() if line.startswith("  detector_current")]
+    assert len(lines) == 3 and all("MISSING, the values hold no row detector_current" in line for line in lines)
+    assert "3 of 3 without a simulated value" in captured.err
+
+
+def test_missing_detector_current_is_pending_while_its_proof_is(tmp_path, capsys):
+    assert cli.main(current_args(tmp_path, values=False)) == 0
+    assert "3 of 3 without a simulated value. PENDING" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pending, key", [
+    (CURRENT_PENDING.replace(CURRENT_PROOF, f"# {CURRENT_PROOF}"), CURRENT_PROOF),
+    (CURRENT_PENDING, "unbuilt:proof:slope_prediction"),
+    ("", CURRENT_PROOF),
+])
+def test_missing_detector_current_fails_once_its_proof_is_not_pending(tmp_path, capsys, pending, key):
+    assert cli.main(current_args(tmp_path, values=False, pending=pending, key=key)) == 1
+    captured = capsys.readouterr()
+    assert "PENDING" not in captured.out
+    assert "3 of 3 without a simulated value" in captured.err
+
+
+def test_detector_current_missing_at_one_corner_fails_while_pending(tmp_path, capsys):
+    args = current_args(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(path.read_text().replace("detector_current,ss_hot,243.0,uA,schematic\n", ""))
+    assert cli.main(args) == 1
+    assert "no simulated detector_current at ss_hot" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("detector_current,tt,243.8,uA,schematic", "detector_current,tt,243.8 uA,uA,schematic", "'243.8 uA' is not a number"),
+    ("detector_current,tt,243.8,uA,schematic", "detector_current,tt,243.8,uA", "has 4 fields, not 5"),
+    ("detector_current,tt,243.8,uA,schematic", "detector_current,tt,243.8,mA,schematic",
+     "predicted in uA, simulated in mA"),
+    ("detector_current,tt,243.8,uA,schematic", "detector_current,tt,,uA,schematic", "'' is not a number"),
+])
+def test_garbled_detector_current_fails_while_pending(tmp_path, capsys, old, new, message):
+    args = current_args(tmp_path)
+    path = tmp_path / "values.csv"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    assert cli.main(args) == 1
+    assert message in capsys.readouterr().err
+
+
+# rows run at several settings, keyed "tt edge=10n" as signoff writes them
+
+RISETIME = Path(__file__).resolve().parent / "cases" / "slope" / "risetime_values.csv"
+CAPACITOR_PREDICTIONS = """corner,figure,value,unit
+tt edge=10n,capacitor_slope,1.337,mV/ns
+tt edge=50n,capacitor_slope,1.983,mV/ns
+tt edge=100n,capacitor_slope,{tt_100},mV/ns
+ss_hot edge=10n,capacitor_slope,0.8161,mV/ns
+ss_hot edge=50n,capacitor_slope,1.333,mV/ns
+ss_hot edge=100n,capacitor_slope,2.092,mV/ns
+ff_cold edge=10n,capacitor_slope,1.576,mV/ns
+ff_cold edge=50n,capacitor_slope,2.458,mV/ns
+ff_cold edge=100n,capacitor_slope,3.759,mV/ns
+"""
+
+
+def capacitor_args(tmp_path, tt_100=2.865, values=RISETIME, at=("edge=10n,50n,100n",)):
+    (tmp_path / "k1.csv").write_text(CAPACITOR_PREDICTIONS.format(tt_100=tt_100))
+    args = ["compare", "--predictions", str(tmp_path / "k1.csv"), "--signoff", str(values),
+            "--figures", "capacitor_slope", "--offset", ""]
+    for item in at:
+        args += ["--at", item]
+    return args
+
+
+def test_capacitor_slope_at_each_corner_and_edge(tmp_path, capsys):
+    assert cli.main(capacitor_args(tmp_path)) == 0, capsys.readouterr().err
+    out = capsys.readouterr().out
+    assert "9 of 9 within 20%" in out
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for edge in ("10n", "50n", "100n"):
+            assert f"capacitor_slope  {f'{corner} edge={edge}':17s} predicted" in out, (corner, edge)
+    assert "capacitor_slope  tt edge=100n      predicted     2.865 mV/ns simulated       2.8 mV/ns ratio  1.023" in out
+    assert "25n" not in out and "ss_cold" not in out
+
+
+@pytest.mark.parametrize("tt_100, status", [(2.8 * 1.199, 0), (2.8 * 1.201, 1), (2.8 * 0.801, 0), (2.8 * 0.799, 1)])
+def test_capacitor_slope_at_the_edge_of_the_band(tmp_path, capsys, tt_100, status):
+    assert cli.main(capacitor_args(tmp_path, tt_100=tt_100)) == status
+    line = next(line for line in capsys.readouterr().out.splitlines() if "tt edge=100n" in line)
+    assert ("MISS" in line) == bool(status)
+
+
+def test_edge_written_as_a_number_names_the_same_row(tmp_path, capsys):
+    args = capacitor_args(tmp_path, at=("edge=1e-08,5e-8,100e-9",))
+    path = tmp_path / "k1.csv"
+    path.write_text(path.read_text().replace("tt edge=10n,", "tt edge=10.0n,"))
+    assert cli.main(args) == 0, capsys.readouterr().err
+    assert "capacitor_slope  tt edge=1e-08" in capsys.readouterr().out
+
+
+def test_capacitor_slope_missing_at_an_edge_fails(tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    values.write_text(RISETIME.read_text().replace("capacitor_slope,ss_hot edge=50n,1.30,mV/ns,schematic\n", ""))
+    assert cli.main(capacitor_args(tmp_path, values=values) + ["--pending", "unbuilt:proof:slope_prediction"]) == 1
+    assert "no simulated capacitor_slope at ss_hot edge=50n" in capsys.readouterr().err
+
+
+def test_bare_corner_is_not_an_edge(tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    values.write_text(RISETIME.read_text().replace("capacitor_slope,tt edge=50n,", "capacitor_slope,tt,"))
+    assert cli.main(capacitor_args(tmp_path, values=values)) == 1
+    assert "no simulated capacitor_slope at tt edge=50n" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("capacitor_slope,tt edge=50n,", "capacitor_slope,tt edge 50n,", "has a setting 'edge' that is not NAME=VALUE"),
+    ("capacitor_slope,tt edge=50n,", "capacitor_slope,tt edge=50n edge=10n,", "sets edge twice"),
+    ("capacitor_slope,tt edge=50n,2.00,", "capacitor_slope,tt edge=50n,2.0.0,", "'2.0.0' is not a number"),
+])
+def test_garbled_edge_row_fails(tmp_path, capsys, old, new, message):
+    values = tmp_path / "values.csv"
+    text = RISETIME.read_text()
+    assert old in text
+    values.write_text(text.replace(old, new))
+    assert cli.main(capacitor_args(tmp_path, values=values)) == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("at", [("edge",), ("edge=",), ("=10n",), ("edge 10n=1",)])
+def test_garbled_at_option_fails(tmp_path, capsys, at):
+    assert cli.main(capacitor_args(tmp_path, at=at)) == 1
+    assert "is not NAME=VALUE[,VALUE...]" in capsys.readouterr().err
+
+
+def test_settings_combine_at_each_corner():
+    assert compare.settings(["edge=10n,50n", "vdd=3.0"]) == ["edge=10n vdd=3.0", "edge=50n vdd=3.0"]
+    assert compare.settings(None) == [""]
+
+
+@pytest.mark.parametrize("first, second", [
+    ("tt edge=10n vdd=3.0", "tt vdd=3 edge=1e-08"),
+    ("tt ibias=9.5u voff=1.38", "tt voff=1.380 ibias=9500n"),
+    ("ff_hot vdd=3.0", "ff_hot  vdd=3"),
+])
+def test_places_that_name_the_same_settings(first, second):
+    assert compare.place(first, "test") == compare.place(second, "test")
+
+
+@pytest.mark.parametrize("first, second", [
+    ("tt edge=10n", "tt edge=10u"), ("tt edge=10n", "tt"), ("tt edge=10n", "ss_hot edge=10n"),
+    ("tt load=low", "tt load=LOW"),
+])
+def test_places_that_differ(first, second):
+    assert compare.place(first, "test") != compare.place(second, "test")

@@ -407,41 +407,6 @@ def test_heights_nan_prints_nothing(tmp_path, filter_values):
     assert not figures, output
 
 
-# line capacitance
-
-def line_capacitance_pf(driven, other, voff_resistance):
-    """capacitance seen from a line at 1 MHz: its filter to voff, and voff loaded by its source
-    resistance and the other filter to its grounded line"""
-    omega = 2 * math.pi * 1e6
-    own = 1 / (1j * omega * CAPACITANCE) + driven
-    rest = 1 / (1 / voff_resistance + 1 / (other + 1 / (1j * omega * CAPACITANCE)))
-    return (1 / (own + rest)).imag / omega * 1e12
-
-
-def test_cin_line_and_voff(tmp_path):
-    scale, rout = 1.5, 2e3
-    figures, log = run_deck(tmp_path, "cin.sp", instances={
-        "Xdifferentiator": {"r_scale": scale}, "Xreference": {"rout": "2k"}})
-    canh = line_capacitance_pf(RESISTANCE, RESISTANCE * scale, rout)
-    canl = line_capacitance_pf(RESISTANCE * scale, RESISTANCE, rout)
-    assert figures["line_pf"] == pytest.approx([canh, canl] * 4, abs=1e-5), log
-
-    omega = 2 * math.pi * 1e6
-    branches = [1 / rout] + [1 / (resistance + 1 / (1j * omega * CAPACITANCE))
-                             for resistance in (RESISTANCE, RESISTANCE * scale)]
-    assert figures["voff_kohm"] == pytest.approx([abs(1 / sum(branches)) / 1e3], rel=1e-5), log
-
-
-def test_cin_past_limit(tmp_path):
-    # a filter capacitor of C gives C / (1 + (w R C)^2) with voff held, so solve for 2.01 pF
-    target, omega = 2.01e-12, 2 * math.pi * 1e6
-    factor = (omega * RESISTANCE) ** 2
-    capacitance = (1 - math.sqrt(1 - 4 * factor * target**2)) / (2 * factor * target)
-    figures, log = run_deck(tmp_path, "cin.sp", instances={"Xdifferentiator": {"c": f"{capacitance:.6e}"}})
-    assert figures["line_pf"] == pytest.approx([2.01] * 8, abs=1e-4), log
-    assert min(figures["line_pf"]) > 2.0, log
-
-
 # gate voltages for a bus step
 
 @pytest.mark.parametrize("bump", [0.0, 5.0])
@@ -501,8 +466,6 @@ def test_common_mode_threshold_past_limit(tmp_path, voff, threshold):
     ("pulse.sp", "differentiator", None, None),
     ("pulse.sp", "differentiator", "Ch chf canh {c}", "Ch chf canh {c"),
     ("pulse.sp", "k1", "Bcore_inp core_inp 0 V =", "Bcore_inp core_inp 0 V"),
-    ("cin.sp", "differentiator", None, None),
-    ("cin.sp", "input_selector", None, None),
     ("bus_step.sp", "input_selector", None, None),
     ("bus_step.sp", "input_selector", "Bpos pos 0 V =", "Bpos pos 0 V"),
 ])

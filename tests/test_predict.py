@@ -10,7 +10,8 @@ import pytest
 from conftest import KIT
 
 from sizer import __main__ as cli
-from sizer import gmid, mismatch, netlist, predict, slope
+from sizer import current as supply
+from sizer import frontend, gmid, mismatch, netlist, predict, slope
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("predict_tables", ROOT / "tests" / "cases" / "predict" / "make_tables.py")
@@ -364,3 +365,233 @@ def test_load_term_of_the_simulated_operating_point(load_step):
     gm1, gm2 = (values[device.format(name, "gm")] for name in ("xm1", "xm2"))
     point = {"i_load": values[device.format("xm1", "ids")], "gm_eff": 2 * gm1 * gm2 / (gm1 + gm2)}
     assert predict.load_sensitivity(point) == pytest.approx(simulated, rel=0.02), log
+
+
+# detector current
+
+CURRENT = netlist.load_sizes(ROOT / "tests" / "cases" / "predict" / "current.toml")
+DETECTOR = {**SIZES, **netlist.load_sizes(ROOT / "tests" / "cases" / "predict" / "detector.toml")}
+SMALL = ROOT / "tests" / "cases" / "predict" / "templates"
+OXIDE = {"sg13_hv_nmos": 5e-15, "sg13_hv_pmos": 4e-15}
+
+
+def test_block_currents_by_hand():
+    # the pmos reference carries 8 uA. K1's bias 8 uA (5 / 5), each charge path 4.8 uA (3 / 5),
+    # the voff resistor 16 uA (10 / 5), the follower 6.4 uA (4 / 5) and ik2 16 uA (10 / 5). K2
+    # copies ik2 by 0.5 / 1.25 into its pmos reference, 6.4 uA, and that by 1, 0.5, 2, 0.5 and
+    # 0.5 into its tails and replica, 51.2 uA in all
+    terms = supply.block_currents(CURRENT, 70e-6, 3e-6)
+    expected = {"bias mirror": 24.0, "voff resistor": 16.0, "voff follower": 6.4, "K1, two paths": 140.0,
+                "charge, two paths": 9.6, "K2": 51.2, "logic": 3.0}
+    assert {term: value * 1e6 for term, value in terms.items()} == pytest.approx(expected, rel=1e-12)
+    assert sum(terms.values()) * 1e6 == pytest.approx(250.2, rel=1e-12)
+    assert supply.k1_bias(CURRENT) == pytest.approx(8e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("cell, device", [
+    ("bias_mirror", "mnb"), ("bias_mirror", "mpvr"), ("bias_mirror", "mpk2"), ("k2", "mbp"), ("k2", "mt3"),
+    ("k2", "mtr"),
+])
+def test_block_currents_without_a_device_fail(cell, device):
+    sizes = copy.deepcopy(CURRENT)
+    del sizes[cell]["mos"][device]
+    with pytest.raises((supply.CurrentError, slope.SlopeError), match=f"no {cell}.mos.{device} with w and l"):
+        supply.block_currents(sizes, 70e-6, 3e-6)
+
+
+def test_block_currents_without_k2_fail():
+    sizes = copy.deepcopy(CURRENT)
+    del sizes["k2"]
+    with pytest.raises(supply.CurrentError, match="no k2 table"):
+        supply.block_currents(sizes, 70e-6, 3e-6)
+
+
+# logic
+
+SMALL_LOGIC = {"delay_latch": ("mn", "mp"), "detector": ("mn", "mp")}
+SMALL_SIZES = {
+    "detector": {"mos": {"mn": {"w": 1, "l": 0.6, "ng": 1, "m": 1}, "mp": {"w": 2, "l": 0.5, "ng": 1, "m": 1}}},
+    "delay_latch": {"mos": {"mn": {"w": 1, "l": 0.6, "ng": 1, "m": 2}, "mp": {"w": 2, "l": 0.5, "ng": 1, "m": 1},
+                            "mw": {"w": 10, "l": 2, "ng": 1, "m": 1}}},
+}
+
+
+def test_logic_capacitance_by_hand():
+    # the detector's own inverter has 0.6 um2 of nmos and 1 um2 of pmos gate, each latch three
+    # inverters of 1.2 um2 and 1 um2, and the latch's bias device is left out: 7.8 um2 at 5 fF/um2
+    # and 7 um2 at 4 fF/um2 are 67 fF, which 3.3 V once a microsecond charge with 0.2211 uA
+    capacitance = supply.logic_capacitance(SMALL_SIZES, OXIDE, mismatch.load("/opt/pdk"), SMALL, SMALL_LOGIC)
+    assert capacitance == pytest.approx(67e-15, rel=1e-12)
+    assert supply.logic_current(capacitance, 3.3) == pytest.approx(0.2211e-6, rel=1e-12)
+    assert supply.cell_count(SMALL_SIZES, SMALL) == {"detector": 1, "delay_latch": 2}
+
+
+@pytest.mark.parametrize("logic, sizes_change, message", [
+    ({**SMALL_LOGIC, "delay_latch": ("mn", "mp", "mx")}, None, "delay_latch: no device line of mos.mx"),
+    ({**SMALL_LOGIC, "k2": ("mln",)}, None, "no instance of k2"),
+    (SMALL_LOGIC, ("delay_latch", "mp"), "no delay_latch.mos.mp with w and l"),
+    (SMALL_LOGIC, ("detector", "mn"), "no detector.mos.mn with w and l"),
+])
+def test_logic_capacitance_that_cannot_be_counted_fails(logic, sizes_change, message):
+    sizes = copy.deepcopy(SMALL_SIZES)
+    if sizes_change:
+        del sizes[sizes_change[0]]["mos"][sizes_change[1]]["l"]
+    with pytest.raises(supply.CurrentError, match=message):
+        supply.logic_capacitance(sizes, OXIDE, mismatch.load("/opt/pdk"), SMALL, logic)
+
+
+def test_logic_capacitance_without_a_template_fails(tmp_path):
+    (tmp_path / "detector.spice.j2").write_text((SMALL / "detector.spice.j2").read_text())
+    with pytest.raises(supply.CurrentError, match="delay_latch.spice.j2: cannot be read"):
+        supply.logic_capacitance(SMALL_SIZES, OXIDE, mismatch.load("/opt/pdk"), tmp_path, SMALL_LOGIC)
+
+
+@pytest.mark.parametrize("name", list(supply.LOGIC))
+def test_marked_templates_give_every_device_line_of_the_netlist(name):
+    # the width marks must leave each cell with the device lines that sizer netlist writes
+    cell = netlist.CELLS[name]
+    sizes = DETECTOR
+    problems = netlist.Problems()
+    if cell.table:
+        sizes, _ = frontend.derive(cell, DETECTOR, problems, mismatch.load("/opt/pdk"))
+    assert not problems.lines
+    rendered = netlist.render((ROOT / cell.template).read_text(), sizes,
+                              {"command": "", "sizes": "", "template": "", "derived": []}, problems, cell)
+    devices = [line for line in rendered.splitlines() if re.match(r"^X\S+\s.*\bsg13_hv_[np]mos\b", line)]
+    marked = [line for line in supply.marked_lines(cell, sizes) if supply.DEVICE_LINE.match(line)]
+    assert len(marked) == len(devices) > 0
+
+
+def test_oxide_capacitance_of_the_kit():
+    # 3.9 eps0 over 7.4256 nm and 6.945 nm
+    oxide = supply.oxide_capacitance("/opt/pdk")
+    assert oxide["sg13_hv_nmos"] == pytest.approx(4.6503e-15, rel=1e-4)
+    assert oxide["sg13_hv_pmos"] == pytest.approx(4.9721e-15, rel=1e-4)
+
+
+def kit_copy(tmp_path, edit):
+    models = tmp_path / mismatch.MODELS
+    models.mkdir(parents=True)
+    text = (Path("/opt/pdk") / mismatch.MODELS / supply.PARAMETERS).read_text()
+    (models / supply.PARAMETERS).write_text(edit(text))
+    return tmp_path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("'6.945e-09*sg13g2_hv_pmos_toxo'", "'6.9e-09*sg13g2_hv_pmos_toxo'", 1),
+     "toxo of sg13_hv_pmos has 2 values, not one"),
+    (lambda text: text.replace("'7.4256e-09*sg13g2_hv_nmos_toxo'", "7.4256e-09"), "toxo of sg13_hv_nmos has 0 values"),
+    (lambda text: text.replace("epsroxo       =  3.9", "epsroxo       =  3.8", 1), "epsroxo has 2 values"),
+])
+def test_garbled_oxide_parameters_fail(tmp_path, edit, message):
+    with pytest.raises(supply.CurrentError, match=message):
+        supply.oxide_capacitance(kit_copy(tmp_path, edit))
+
+
+def test_missing_oxide_parameters_fail(tmp_path):
+    with pytest.raises(supply.CurrentError, match="sg13g2_moshv_parm.lib: no such file"):
+        supply.oxide_capacitance(tmp_path)
+
+
+# the prediction at each corner of its row
+
+CURRENT_CONFIG = CONFIG + """
+[[spec]]
+name = "detector_current"
+figure = "supply.idd_ua"
+corners = ["tt", "hot"]
+"""
+
+
+@pytest.fixture(scope="module")
+def current_config(synthetic):
+    path = synthetic / "current.toml"
+    path.write_text(CURRENT_CONFIG)
+    return path
+
+
+def test_detector_current_from_its_blocks(synthetic, current_config):
+    # with the long-channel tables K1 draws 62.8 uA at 10 uA of bias, and the blocks of the design
+    # ratios add 94 uA: iref and two copies of 10 uA, 10 uA each for the voff resistor and follower,
+    # 6 uA for each charge path and 32 uA for K2
+    kit = mismatch.load("/opt/pdk")
+    oxide = supply.oxide_capacitance("/opt/pdk")
+    rows, details = predict.predict_current(DETECTOR, current_config, predict.Tables(synthetic / "gmid"), kit, oxide)
+    capacitance = supply.logic_capacitance(DETECTOR, oxide, kit)
+    assert [(corner, figure, unit) for corner, figure, _, unit in rows] == [
+        ("tt", "detector_current", "uA"), ("hot", "detector_current", "uA")]
+    for (corner, _, value, _), vdd in zip(rows, (3.3, 3.0)):
+        logic = capacitance * vdd * 1e6
+        assert details[corner]["logic"] == pytest.approx(logic, rel=1e-12)
+        assert details[corner]["K1, two paths"] == pytest.approx(125.6e-6, rel=1e-4)
+        assert value == pytest.approx(94 + 125.6 + logic * 1e6, rel=1e-4)
+
+
+def test_k1_current_follows_its_bias(synthetic, current_config):
+    # mpk1 at 8 / 5 gives each K1 16 uA of bias, and every current of the long-channel K1 doubles
+    sizes = copy.deepcopy(DETECTOR)
+    sizes["bias_mirror"]["mos"]["mpk1"]["m"] = 10
+    rows, details = predict.predict_current(sizes, current_config, predict.Tables(synthetic / "gmid"),
+                                            mismatch.load("/opt/pdk"), OXIDE)
+    assert details["tt"]["K1, two paths"] == pytest.approx(251.2e-6, rel=1e-4)
+
+
+def test_detector_current_without_its_row_fails(synthetic):
+    with pytest.raises(predict.PredictError, match="has no row detector_current"):
+        predict.predict_current(DETECTOR, synthetic / "config.toml", predict.Tables(synthetic / "gmid"),
+                                mismatch.load("/opt/pdk"), OXIDE)
+
+
+def test_detector_current_at_an_undefined_corner_fails(synthetic, tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CURRENT_CONFIG.replace('figure = "supply.idd_ua"\ncorners = ["tt", "hot"]',
+                                             'figure = "supply.idd_ua"\ncorners = ["tt", "ff_hot"]'))
+    with pytest.raises(predict.PredictError, match="row detector_current names corner ff_hot"):
+        predict.predict_current(DETECTOR, config, predict.Tables(synthetic / "gmid"), mismatch.load("/opt/pdk"), OXIDE)
+
+
+def test_detector_current_without_a_mirror_device_fails(synthetic, current_config):
+    sizes = copy.deepcopy(DETECTOR)
+    del sizes["bias_mirror"]["mos"]["mpk2"]
+    with pytest.raises(predict.PredictError, match="no bias_mirror.mos.mpk2 with w and l"):
+        predict.predict_current(sizes, current_config, predict.Tables(synthetic / "gmid"),
+                                mismatch.load("/opt/pdk"), OXIDE)
+
+
+def test_command_writes_the_detector_current(synthetic, current_config, tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text((ROOT / "tests" / "cases" / "sizes" / "base.toml").read_text() + "\n"
+                     + (ROOT / "tests" / "cases" / "predict" / "detector.toml").read_text())
+    out = tmp_path / "k1.csv"
+    status = cli.main(["predict", "--sizes", str(sizes), "--config", str(current_config),
+                       "--tables", str(synthetic / "gmid"), "--out", str(out), "--verbose"])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    rows = [line.split(",") for line in out.read_text().splitlines()[2:]]
+    assert [(corner, figure) for corner, figure, _, _ in rows if figure == "detector_current"] == [
+        ("tt", "detector_current"), ("hot", "detector_current")]
+    assert "tt: detector current" in captured.out
+    assert "bias mirror 30.00, voff resistor 10.00, voff follower 10.00, K1, two paths 125.60" in captured.out
+
+
+def test_command_with_k1_alone_says_so(synthetic, current_config, tmp_path, capsys):
+    out = tmp_path / "k1.csv"
+    status = cli.main(["predict", "--sizes", str(ROOT / "tests" / "cases" / "sizes" / "base.toml"),
+                       "--config", str(current_config), "--tables", str(synthetic / "gmid"), "--out", str(out)])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert "detector_current" not in out.read_text()
+    assert "has no detector table, so detector_current is not predicted" in captured.out
+
+
+def test_command_with_a_broken_detector_writes_nothing(synthetic, current_config, tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    text = (ROOT / "tests" / "cases" / "predict" / "detector.toml").read_text()
+    assert "[k2.mos.mbr]\n" in text
+    sizes.write_text((ROOT / "tests" / "cases" / "sizes" / "base.toml").read_text() + "\n"
+                     + text.replace("[k2.mos.mbr]\n", "[k2.mos.mbx]\n"))
+    out = tmp_path / "k1.csv"
+    status = cli.main(["predict", "--sizes", str(sizes), "--config", str(current_config),
+                       "--tables", str(synthetic / "gmid"), "--out", str(out)])
+    assert status == 1
+    assert not out.exists()

@@ -438,6 +438,12 @@ figure = "pair.slope_100_mv_ns"
 corners = ["tt"]
 
 [[spec]]
+name = "capacitor_slope"
+figure = "risetime.slope_mv_ns"
+corners = ["tt", "hot"]
+at = { edge = ["10n", "25n", "50n", "100n"] }
+
+[[spec]]
 name = "pulse_node_capacitance"
 figure = "pulse.node_pf"
 corners = ["tt", "hot"]
@@ -475,7 +481,9 @@ def test_command_adds_the_slopes_to_the_table(synthetic, tmp_path, capsys):
     assert [(corner, figure) for corner, figure, _, _ in rows] == [
         ("tt", "k1_offset_sigma"), ("tt", "k1_threshold"), ("tt", "k1_current"), ("hot", "k1_threshold"),
         ("tt", "charge_slope"), ("tt", "pair_slope_10"), ("tt", "pair_slope_50"), ("tt", "pair_slope_100"),
-        ("hot", "charge_slope"), ("hot", "pair_slope_10"), ("hot", "pair_slope_50")]
+        ("tt edge=10n", "capacitor_slope"), ("tt edge=50n", "capacitor_slope"), ("tt edge=100n", "capacitor_slope"),
+        ("hot", "charge_slope"), ("hot", "pair_slope_10"), ("hot", "pair_slope_50"),
+        ("hot edge=10n", "capacitor_slope"), ("hot edge=50n", "capacitor_slope"), ("hot edge=100n", "capacitor_slope")]
     assert {unit for _, figure, _, unit in rows if "slope" in figure} == {"mV/ns"}
 
     # the pair slope at hot from its parts: K1's own predicted threshold, the corner's filter and
@@ -494,6 +502,14 @@ def test_command_adds_the_slopes_to_the_table(synthetic, tmp_path, capsys):
     assert values[("hot", "charge_slope")] == pytest.approx(charge, rel=1e-5)
     assert values[("hot", "pair_slope_50")] == pytest.approx(2 * charge * width_slope * factor, rel=1e-3)
 
+    # the detector's capacitor slope is the pair slope of the same corner and edge, and at hot the
+    # 100 ns edge is worked out for it alone
+    for corner in ("tt", "hot"):
+        for edge in (10, 50):
+            assert values[(f"{corner} edge={edge}n", "capacitor_slope")] == values[(corner, f"pair_slope_{edge}")]
+    assert values[("tt edge=100n", "capacitor_slope")] == values[("tt", "pair_slope_100")]
+    assert 0 < values[("hot edge=100n", "capacitor_slope")] != values[("tt edge=100n", "capacitor_slope")]
+
 
 def test_command_without_slopes_keeps_to_k1(synthetic, tmp_path, capsys):
     sizes = tmp_path / "sizes.toml"
@@ -511,7 +527,9 @@ def test_charge_slope_needs_no_delay_at_its_corner(synthetic, tmp_path, capsys):
     config.write_text(CONFIG.replace('name = "pair_slope_10"\nfigure = "pair.slope_10_mv_ns"\ncorners = ["tt", "hot"]',
                                      'name = "pair_slope_10"\nfigure = "pair.slope_10_mv_ns"\ncorners = ["tt"]')
                       .replace('name = "pair_slope_50"\nfigure = "pair.slope_50_mv_ns"\ncorners = ["tt", "hot"]',
-                               'name = "pair_slope_50"\nfigure = "pair.slope_50_mv_ns"\ncorners = ["tt"]'))
+                               'name = "pair_slope_50"\nfigure = "pair.slope_50_mv_ns"\ncorners = ["tt"]')
+                      .replace('figure = "risetime.slope_mv_ns"\ncorners = ["tt", "hot"]',
+                               'figure = "risetime.slope_mv_ns"\ncorners = ["tt"]'))
     values = tmp_path / "values.csv"
     values.write_text(values_text(corners=("tt",)))
     status, out = command(synthetic, tmp_path, values=values, config=config)
@@ -535,7 +553,7 @@ def test_command_without_the_values_file_writes_nothing(synthetic, tmp_path, cap
     assert not out.exists()
 
 
-@pytest.mark.parametrize("row", ["charge_slope", "pair_slope_100"])
+@pytest.mark.parametrize("row", ["charge_slope", "pair_slope_100", "capacitor_slope"])
 def test_command_without_a_slope_row_writes_nothing(synthetic, tmp_path, capsys, row):
     config = tmp_path / "config.toml"
     config.write_text(CONFIG.replace(f'name = "{row}"', 'name = "renamed"'))
@@ -560,3 +578,49 @@ def test_sizes_without_the_charge_cell_fail(synthetic, tmp_path, capsys):
     with pytest.raises(predict.PredictError, match="charge.design.capacitance_pf"):
         predict.predict_slopes(sizes, synthetic / "config.toml", predict.Tables(synthetic / "gmid"), KIT,
                                synthetic / "values.csv")
+
+
+def test_capacitor_slope_at_a_corner_of_its_own(synthetic, tmp_path, capsys):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.replace('figure = "risetime.slope_mv_ns"\ncorners = ["tt", "hot"]',
+                                     'figure = "risetime.slope_mv_ns"\ncorners = ["hot"]')
+                      .replace('at = { edge = ["10n", "25n", "50n", "100n"] }', 'at = { edge = ["100n"] }'))
+    status, out = command(synthetic, tmp_path, config=config)
+    assert status == 0, capsys.readouterr().err
+    rows = [line.split(",")[:2] for line in out.read_text().splitlines()[2:]]
+    assert [corner for corner, figure in rows if figure == "capacitor_slope"] == ["hot edge=100n"]
+    assert ["hot", "pair_slope_100"] not in rows
+
+
+# edges of the capacitor slope's row
+
+@pytest.mark.parametrize("edges, expected", [
+    (["10n", "25n", "50n", "100n"], [("edge=10n", "pair_slope_10"), ("edge=50n", "pair_slope_50"),
+                                     ("edge=100n", "pair_slope_100")]),
+    (["1e-08", "100N"], [("edge=1e-08", "pair_slope_10"), ("edge=100N", "pair_slope_100")]),
+    ("50n", [("edge=50n", "pair_slope_50")]),
+    (["25n"], []),
+])
+def test_capacitor_edges(edges, expected):
+    assert slope.capacitor_edges({"name": "capacitor_slope", "at": {"edge": edges}}) == expected
+
+
+@pytest.mark.parametrize("row, message", [
+    ({"name": "capacitor_slope"}, "has no at"),
+    ({"name": "capacitor_slope", "at": {"vdd": [3.0]}}, "has no at"),
+    ({"name": "capacitor_slope", "at": {"edge": []}}, "has no at"),
+    ({"name": "capacitor_slope", "at": {"edge": ["10n", "fast"]}}, "edge 'fast' is not a time"),
+    ({"name": "capacitor_slope", "at": {"edge": ["-10n"]}}, "edge '-10n' is not a time"),
+])
+def test_capacitor_edges_that_cannot_be_read_fail(row, message):
+    with pytest.raises(slope.SlopeError, match=message):
+        slope.capacitor_edges(row)
+
+
+def test_signoff_figures_pass_over_other_settings(tmp_path):
+    # a row run at a setting is not the figure of the bare corner
+    text = values_text(changes={("pulse_node_capacitance", "hot"):
+                                "pulse_node_capacitance,hot vdd=3.0,0.2,pF,schematic"})
+    figures = signoff_figures(tmp_path, text)
+    with pytest.raises(slope.SlopeError, match="no pulse_node_capacitance at hot"):
+        figures.node_capacitance("hot")

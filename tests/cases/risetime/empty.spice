@@ -1,0 +1,1 @@
+* stands in for every cell that the detector stand-in holds itself

@@ -1,0 +1,1 @@
+* no cell: the stand-in detector holds what the bench needs of it

@@ -84,7 +84,7 @@ doc/sizer.rst describes the library. Its commands run from the project's root:
 | command | action |
 |---|---|
 | `python -m sizer gmid [--corner NAME] [--device nmos\|pmos] [-j N] [--plot]` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at every corner of signoff/detector.limits.toml, into build/gmid, with the wall and CPU time of the sweep; `--plot` draws build/gmid/gmid_nmos.png and gmid_pmos.png |
-| `python -m sizer predict [--sizes FILE] [--out FILE] [--verbose] [--slopes VALUES]` | K1's offset sigma, threshold and current at the corners of their rows, from the sizes, the tables and the kit's mismatch coefficients, into build/predict/k1.csv; `--slopes` adds the charge slope and the pair slopes at 10, 50 and 100 ns edges, with K1's ramp delays and the filter node capacitance read from a sign-off run's values.csv |
+| `python -m sizer predict [--sizes FILE] [--out FILE] [--verbose] [--slopes VALUES]` | K1's offset sigma, threshold and current at the corners of their rows, from the sizes, the tables and the kit's mismatch coefficients, into build/predict/k1.csv; `--slopes` adds the charge slope, the pair slopes and the detector's capacitor slopes at 10, 50 and 100 ns edges, with K1's ramp delays and the filter node capacitance read from a sign-off run's values.csv |
 | `python -m sizer compare [options]` | each prediction against its simulated value, one line per figure and corner, exit status 1 on a difference above 20% or on an input it cannot read; with `--pending KEY` a miss is printed as pending and does not fail while signoff/pending lists KEY |
 | `python -m sizer optimise k1 [--trials N] [--seed N] [--storage URL] [--join] [--out FILE]` | optuna study of K1's sizes against the predictions, best trial written to design/sizes.optimised.toml |
 
@@ -106,7 +106,9 @@ The tables, predictions, plots and studies are generated output under build/ and
 | optimise | gmid, then `python -m sizer optimise k1`, which writes design/sizes.optimised.toml |
 | compare-offset | 60-sample Monte Carlo of the K1 schematic offset at tt with the seed of the comparison (build/compare/offset_tt) |
 | compare-optimised | the netlist of design/sizes.optimised.toml and its 60-sample offset run at tt (build/compare/optimised_tt) |
-| compare | gmid and compare-offset, then the predictions with the slopes and sizer compare of design/sizes.toml: the offset sigma against the 60 samples, the current, the threshold and the charge slope against the last sign-off run, and in a second call the pair slopes, which fail the target only once signoff/pending no longer lists unbuilt:proof:slope_prediction; `make signoff` must run first |
+| compare | gmid and compare-offset, then the predictions with the slopes and sizer compare of design/sizes.toml: the offset sigma against the 60 samples, the K1 current, the threshold and the charge slope against the last sign-off run, then the detector's capacitor slopes (risetime.slope_mv_ns), which fail the target only once signoff/pending no longer lists unbuilt:proof:slope_prediction, and the detector current (supply.idd_ua); `make signoff` must run first |
+| pair | outside CI: the accumulated pair of the front end and the charge circuit at five corners (signoff/pair.toml) and its slopes against the predictions; `make signoff` must run first |
+| settings-study | outside CI: the 34-transition detector run of benches/study/settings.py at each transient setting, on the extracted K1 (doc/detector.rst) |
 | mc-full | outside CI: 200-sample offset runs at tt, ss_hot and ff_cold, each corner with a seed of its own, held against the predictions, and compare-optimised with the comparison of design/sizes.optimised.toml |
 | followers-study | outside CI: the pulse bench at tt, ss_cold and ff_hot with ideally buffered filter nodes and ideal selectors (signoff/followers_study.toml), the least CANH/CANL width difference that source followers after the selectors could give |
 | polarity-study | outside CI: K1 alone behind ideal differentiators (benches/k1_polarity.sp) at five corners, and the pulse bench with K1's bias consumers held ideally and with an ideal voff (signoff/polarity_study.toml) |
@@ -116,8 +118,8 @@ The tables, predictions, plots and studies are generated output under build/ and
 
 .ci/run is run as root in a fresh clone. It runs `make test`, `make netlist` with a check that netlist/ is unchanged, `make layout`, `make guard-ring`, `make lvs-kit`, `signoff run signoff/detector.toml` and `make compare`. It then prints signoff/pending, the wall and CPU time of each step, and its own wall time and CPU-minutes against the 160 CPU-minutes of the plan. CI fails when any step fails, including a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR and a prediction that misses its simulated value by more than 20%.
 
-The sign-off run is started through scripts/group_cpu.py, which echoes signoff's output and prints the CPU time that signoff's process tree used between one group line (PASS, FAIL, OPEN, N/A, ERROR) and the next. signoff runs some groups side by side and prints no time of its own for a bench, so these figures are a split of the exact total, not a measure of each group alone. The charge, pair and k2 benches print the CPU seconds of their own ngspice process as cpu_s, which the sign-off log shows under the rows charge_cpu_seconds, pair_cpu_seconds and k2_cpu_seconds. The script fails the run when the output contains the note that an operating point converged only by ngspice's transient fallback.
+The sign-off run is started through scripts/group_cpu.py, which echoes signoff's output and prints the CPU time that signoff's process tree used between one group line (PASS, FAIL, OPEN, N/A, ERROR) and the next. signoff runs some groups side by side and prints no time of its own for a bench, so these figures are a split of the exact total, not a measure of each group alone. The charge, k2 and detector benches print the CPU seconds of their own ngspice process as cpu_s, which the sign-off log shows under the rows ending in _cpu_seconds. The script fails the run when the output contains the note that an operating point converged only by ngspice's transient fallback.
 
 ## Documents
 
-doc/k1.rst is the reference page of the K1 comparator, with its hand calculations beside the measured figures. doc/frontend.rst is the reference page of the front end: bias mirror, voff reference, differentiators and input selectors, with their testbenches. doc/backend.rst is the reference page of the charge circuit and K2, with the charge, pair and k2 testbenches. doc/sizer.rst is the reference page of the sizing library. doc/design_review.rst lists the findings of the design reviews with the test or run that covers each.
+doc/k1.rst is the reference page of the K1 comparator, with its hand calculations beside the measured figures. doc/frontend.rst is the reference page of the front end: bias mirror, voff reference, differentiators and input selectors, with their testbenches. doc/backend.rst is the reference page of the charge circuit and K2, with the charge, pair and k2 testbenches. doc/detector.rst is the reference page of the detector and its delay latch, with the risetime, supply, cin and decision testbenches and the study of the transient settings. doc/sizer.rst is the reference page of the sizing library. doc/design_review.rst lists the findings of the design reviews with the test or run that covers each.
