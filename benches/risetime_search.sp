@@ -54,26 +54,26 @@ Vlatch latch 0 PWL(0 0 6300n 0 6300.5n {vdd} 7250n {vdd} 7250.5n 0 7300n 0 7300.
 .control
 set num_threads=1
 let complete = 1
-* the search takes up to 1.6 ns off the canh edge
+* the search takes up to 0.8 ns off the canh edge
 if not ((edge ge 10n) and (edge le 100n))
   echo risetime_search: the edge of $&edge s lies outside 10 to 100 ns
   let complete = 0
 end
 
-* bisection on x = canh rise time - canl rise time, in ns, over -1.6 to 1.6 ns for both types at
-* once: six runs leave a bracket of 0.05 ns. hsr high (canh holds less, so canh reads faster)
+* bisection on x = canh rise time - canl rise time, in ns, over -0.8 to 0.8 ns for both types at
+* once: five runs leave a bracket of 0.05 ns. hsr high (canh holds less, so canh reads faster)
 * moves the lower end up. an end that no run has moved was never tried, so the search fails unless
 * both ends of each type have moved. search_ns compares with -error_ns of the risetime bench
-let low_rd = -1.6
-let high_rd = 1.6
-let low_dr = -1.6
-let high_dr = 1.6
+let low_rd = -0.8
+let high_rd = 0.8
+let low_dr = -0.8
+let high_dr = 0.8
 let moved_low_rd = 0
 let moved_high_rd = 0
 let moved_low_dr = 0
 let moved_high_dr = 0
 let run = 0
-while run < 6
+while run < 5
   if complete eq 0
     break
   end
@@ -155,11 +155,11 @@ end
 
 if complete eq 1
   if not ((moved_low_rd eq 1) and (moved_high_rd eq 1))
-    echo risetime_search: hsr does not change from -1.6 to 1.6 ns for recessive to dominant
+    echo risetime_search: hsr does not change from -0.8 to 0.8 ns for recessive to dominant
     let complete = 0
   end
   if not ((moved_low_dr eq 1) and (moved_high_dr eq 1))
-    echo risetime_search: hsr does not change from -1.6 to 1.6 ns for dominant to recessive
+    echo risetime_search: hsr does not change from -0.8 to 0.8 ns for dominant to recessive
     let complete = 0
   end
 end

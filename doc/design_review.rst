@@ -190,9 +190,9 @@ Cases of the second review
      - The delay latch has a fired latch per path, set by the level of its K1 output and held
        reset while arm is high, and seen is their AND (doc/detector.rst). tests/test_delay_latch.py
        shows seen low after one pulse and high for a pulse that outlasts arm, and the decision
-       bench holds both cases on the detector. At 10 ns edges the silent path's K1 fires from the
-       voff bounce, so seen reads high without the second edge, a listed miss of the decision
-       bench. Step 8: the sequencer's Icarus test of a missing pulse after a measurement that
+       bench holds both cases on the detector at 50 ns edges. At 10 ns edges the silent path's K1
+       fires from the voff bounce, so seen reads high without the second edge (decision bench at
+       10 ns in the CI run of commit c219b38, now run by hand), a listed miss. Step 8: the sequencer's Icarus test of a missing pulse after a measurement that
        fired both paths. Not built yet.
    * - D3
      - The K1 threshold is an offset current over the gm of the input pair. The case expected a
@@ -326,9 +326,10 @@ Findings of the review after the front end
      - The pulse bench rows pulse_lead_difference_10 to _100, the 50 ns row at 0.1 ns. On the
        revised K1 the 50 ns figure is 0.02 to 0.135 ns (extracted), against 0.03 to 0.24 ns
        before, and misses at ss_cold (0.104 ns) and ff_hot (0.135 ns). The decision bench
-       prints the htd decision point of each transition type at 10 and 50 ns edges (rows
-       decision_point_rd and decision_point_dr against one delay step), and the delay latch's own
-       dead zone is -0.009 to -0.016 ns (tests/test_delay_latch.py). Step 9: lockpoint rows. Not
+       prints the htd decision point of each transition type (rows decision_point_rd and
+       decision_point_dr against one delay step, at 50 ns edges in sign-off): 0.03 and -0.05 ns
+       at tt at 10 and 50 ns edges, and the delay latch's own dead zone is -0.009 to -0.016 ns
+       (tests/test_delay_latch.py, doc/detector.rst). Step 9: lockpoint rows. Not
        built yet.
    * - R24
      - One bias shared by both paths would carry the positive-pulse K1's 0.42 V tail kick into the

@@ -7,8 +7,8 @@ sweeps from the kit's models, and its mismatch data from the kit's own mismatch 
 these it predicts a block's figures at each corner, searches sizes against the predictions with
 optuna, and holds every prediction against an ngspice simulation of the same sizes. It predicts
 K1's offset, threshold and current, the slope of the charge circuit and the slope of the accumulated
-pair behind the front end and K1. The prediction of the detector's current will follow once the
-detector is built.
+pair behind the front end and K1. It also predicts the
+detector's current from the bias plan (section Current prediction).
 
 Equations
 ---------
@@ -642,8 +642,9 @@ the command. A pending list that cannot be read fails it as well.
 
 make compare runs in CI after the sign-off run. It runs gmid and compare-offset (60 samples of the
 K1 schematic at tt, seed 4242), then ``sizer predict --verbose --slopes`` with the sign-off run's
-build/signoff/detector/spec/values.csv, and then two calls of sizer compare on design/sizes.toml.
-The second call runs and prints its lines whatever the first one gives.
+build/signoff/detector/spec/values.csv, and then three calls of sizer compare on design/sizes.toml.
+Each call runs and prints its lines whatever the ones before it give. A figure that the sign-off
+run does not hold is printed as missing, and it gates like a miss.
 
 .. list-table::
    :header-rows: 1
@@ -658,8 +659,16 @@ The second call runs and prints its lines whatever the first one gives.
      - k1_offset_sigma at tt
      - 60 samples of the schematic at tt, seed 4242 (make compare-offset)
    * - second, with ``--pending unbuilt:proof:slope_prediction``
-     - pair_slope_10, pair_slope_50 and pair_slope_100 at tt, ss_hot and ff_cold
-     - the pair bench of the sign-off run
+     - capacitor_slope at tt, ss_hot and ff_cold, each at 10, 50 and 100 ns edges
+     - the risetime bench of the sign-off run
+   * - third, with ``--pending unbuilt:proof:current_prediction``
+     - detector_current at tt, ss_hot and ff_cold
+     - the supply bench of the sign-off run
+
+The pair slopes of the pair bench, which has left the sign-off run, are compared by make pair.
+The third call gates, because signoff/pending no longer lists unbuilt:proof:current_prediction: in
+the CI run of commit c219b38 the prediction read 242.6, 242.3 and 243.8 uA against 244.8, 244.2
+and 247.5 uA (ratios 0.985 to 0.992).
 
 The optimised sizes are compared in make mc-full and no longer in CI. A sigma of 60 samples lies
 within -15% to +22% of the true sigma at 95% confidence (chi-square with 59 degrees of freedom), and
@@ -712,8 +721,10 @@ layout, the offset run from the schematic):
      - 2.538, 1.749, 3.007 mV/ns
      - 1.129, 1.196, 1.250 (ff_cold misses)
 
-The pair slopes miss at 10 ns edges at every corner and at 100 ns edges at ff_cold. These misses do
-not fail make compare while signoff/pending lists unbuilt:proof:slope_prediction.
+The pair slopes miss at 10 ns edges at every corner and at 100 ns edges at ff_cold. On the
+detector (risetime bench, CI run of commit c219b38) the capacitor slope misses at 10 ns edges at
+tt, ss_hot and ff_cold (ratios 1.29, 2.52, 1.57) and at ff_cold at 50 and 100 ns (1.23, 1.22). These
+misses do not fail make compare while signoff/pending lists unbuilt:proof:slope_prediction.
 
 The threshold is the least certain of K1's predictions. The switch and the threshold sink are read
 without their body effect, so the sink's drain voltage comes out 0.3 to 0.4 V high (2.54 V against

@@ -277,7 +277,10 @@ def predict_slopes(sizes, config_path, tables, coefficients, signoff_values):
     corners, rows = read_config(config_path)
     wanted = {}
     for figure in slope.FIGURES:
-        for name in figure_corners(rows, figure):
+        # the pair bench has left the sign-off run, so a pair slope without a row of its own is
+        # predicted at the corners of the capacitor slope, for make pair
+        source = slope.CAPACITOR_FIGURE if figure in slope.EDGES_NS and figure not in rows else figure
+        for name in figure_corners(rows, source):
             if name not in corners:
                 raise PredictError(f"row {figure} names corner {name}, which the configuration does not define")
             wanted.setdefault(name, []).append(figure)

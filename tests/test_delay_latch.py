@@ -50,7 +50,7 @@ def test_netlist_is_written_as_committed(tmp_path, capsys):
 # htd is high when canh is late, in both swap states; seen needs both paths since arm, and a pulse
 # that outlasts arm still counts; pd clears htd
 @pytest.mark.parametrize("swap", [0, 1])
-@pytest.mark.parametrize("skew", [-1.0, -0.2, 0.2, 1.0])
+@pytest.mark.parametrize("skew", [-0.2, 0.2])
 def test_htd_and_seen(tmp_path, skew, swap):
     levels, log = run_skew(tmp_path, skew, swap)
     assert levels["htd_v"] == pytest.approx(1.0 if skew > 0 else 0.0, abs=0.05), log

@@ -226,7 +226,7 @@ def test_search_finds_the_decision_point(tmp_path):
     # 1.4 uA leaves 0.107 V of each pulse, just above the search's 0.1 V, and hsr rises to 92% of
     # vdd, just above its 90%. the K2 offset places both decision points near the middle between
     # two trial points of the bisection, out of the stand-in's 10 uV decision band
-    shifts, current, k2_offset = (-1e-3, 1.5e-3), 1.4e-6, 0.35e-3
+    shifts, current, k2_offset = (-0.4e-3, 0.7e-3), 1.4e-6, 0.35e-3
     figures, log = run_search(tmp_path, shift_rd=shifts[0], shift_dr=shifts[1], current="1.4u",
                               k2_offset="0.35m", k2_swing=0.92)
     expected = [decision_point_ns(shift, current, k2_offset) for shift in shifts]
@@ -240,12 +240,12 @@ def test_search_finds_the_decision_point(tmp_path):
 def test_search_without_a_change_of_hsr_prints_nothing(tmp_path):
     # K2 reads canh as the slower line over the whole range
     figures, log = run_search(tmp_path, k2_offset="-1")
-    assert "hsr does not change from -1.6 to 1.6 ns for recessive to dominant" in log
-    assert "hsr does not change from -1.6 to 1.6 ns for dominant to recessive" in log
+    assert "hsr does not change from -0.8 to 0.8 ns for recessive to dominant" in log
+    assert "hsr does not change from -0.8 to 0.8 ns for dominant to recessive" in log
     assert no_figures(figures), figures
 
 
-@pytest.mark.parametrize("point_ns, passes", [(1.525, True), (1.625, False), (-1.525, True), (-1.625, False)])
+@pytest.mark.parametrize("point_ns, passes", [(0.725, True), (0.825, False), (-0.725, True), (-0.825, False)])
 def test_search_bracket_ends(tmp_path, point_ns, passes):
     # the K2 offset places both decision points midway between two trial points, just inside or just
     # past an end of the bracket
@@ -255,8 +255,8 @@ def test_search_bracket_ends(tmp_path, point_ns, passes):
     if passes:
         assert figures["search_ns"] == pytest.approx([point_ns] * 2, abs=0.03), log
     else:
-        assert "hsr does not change from -1.6 to 1.6 ns for recessive to dominant" in log
-        assert "hsr does not change from -1.6 to 1.6 ns for dominant to recessive" in log
+        assert "hsr does not change from -0.8 to 0.8 ns for recessive to dominant" in log
+        assert "hsr does not change from -0.8 to 0.8 ns for dominant to recessive" in log
         assert no_figures(figures), figures
 
 

@@ -553,7 +553,7 @@ def test_command_without_the_values_file_writes_nothing(synthetic, tmp_path, cap
     assert not out.exists()
 
 
-@pytest.mark.parametrize("row", ["charge_slope", "pair_slope_100", "capacitor_slope"])
+@pytest.mark.parametrize("row", ["charge_slope", "capacitor_slope"])
 def test_command_without_a_slope_row_writes_nothing(synthetic, tmp_path, capsys, row):
     config = tmp_path / "config.toml"
     config.write_text(CONFIG.replace(f'name = "{row}"', 'name = "renamed"'))
@@ -561,6 +561,17 @@ def test_command_without_a_slope_row_writes_nothing(synthetic, tmp_path, capsys,
     assert status == 1
     assert f"has no row {row}" in capsys.readouterr().err
     assert not out.exists()
+
+
+# the pair bench runs outside the sign-off configuration, so a pair slope without its row is
+# predicted at the corners of the capacitor slope
+def test_pair_slope_without_its_row_takes_the_capacitor_corners(synthetic, tmp_path, capsys):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.replace('name = "pair_slope_100"', 'name = "renamed"'))
+    status, out = command(synthetic, tmp_path, config=config)
+    assert status == 0, capsys.readouterr().err
+    rows = [line.split(",") for line in out.read_text().splitlines()[2:]]
+    assert [corner for corner, figure, _, _ in rows if figure == "pair_slope_100"] == ["tt", "hot"]
 
 
 def test_row_with_undefined_corner_fails(synthetic, tmp_path, capsys):
