@@ -239,7 +239,9 @@ Findings of the review after K1
        shows what reaches the capacitors. The same voff node takes about two thirds of a one-line
        width change out of the pair difference, so the difference for equal edges reads 0.8 ns of
        rise time at 50 ns edges at tt, 1.7 ns at ss_cold and up to 18 ns at 10 ns edges at ff_hot
-       (rows pair_difference_10 to _100, doc/backend.rst). Step 6: risetime_error.
+       (rows pair_difference_10 to _100, doc/backend.rst). Step 6: risetime_error, which sign-off
+       runs on the K1 schematic at tt, ss_hot, ff_cold and ss_cold. With the extracted K1 the pair
+       bench also misses at tt with 25 ns edges and at ff_hot at every edge (doc/detector.rst).
    * - R17
      - Two K1 as drawn take far more than the 2,000 um2 first budgeted, and the detector would
        exceed the 30,000 um2 limit.

@@ -5,8 +5,8 @@ The detector compares each CANH edge with the complementary CANL edge and report
 the higher slew rate (hsr) and which has the longer delay (htd). Its top-level subcircuit
 ``detector`` (netlist/detector.spice, written by sizer from sizer/templates/detector.spice.j2)
 wires the cells that are described in doc/frontend.rst, doc/k1.rst and doc/backend.rst, and the
-delay latch below. Every figure on this page is from the detector schematic with the K1 that
-sign-off supplies (the extracted K1 in a sign-off run, the K1 schematic with ``--schematic``).
+delay latch below. Every figure on this page is from the detector schematic with the K1 schematic,
+as sign-off supplies it while the detector has no layout, unless a run is named.
 
 Ports
 -----
@@ -289,11 +289,19 @@ the equal pair to the swing pair over 5%.
      - 2.04 / 2.08
 
 The row risetime_error (+-1 ns) is met at tt and ss_hot from 25 ns edges on, at ff_cold at every
-edge, and at ss_cold only at 100 ns edges. Its item risetime_error/schematic therefore stays in
-signoff/pending with these figures. The two transition types read equal and opposite errors
-everywhere, so the error is a difference between the responses to the positive and the negative
-pulse, which the swap cannot cancel (doc/backend.rst). Two parts of it are measured on their
-own:
+edge, and at ss_cold only at 100 ns edges. These are the K1 schematic's figures at the row's four
+sign-off corners, which leave out ff_hot. Its item risetime_error/schematic therefore stays in
+signoff/pending with these figures. With the extracted K1 the pair bench also misses at tt with
+25 ns edges (-1.17 / 1.21 ns) and at ff_hot at every edge, from 17.9 / -10.6 ns at 10 ns edges
+to 1.45 / -1.39 ns at 100 ns (CI run of commit a9faf1b, doc/backend.rst, section Accumulated
+pair). At ff_hot with 10 and 25 ns edges hsr therefore names CANH as the faster line in a
+dominant-to-recessive pair in which CANH is 2 ns slower, because the difference for equal edges
+there (-10.6 and -2.32 ns) outweighs the 2 ns. That case follows from the pair bench's figures
+and was not run on the detector.
+
+The two transition types read equal and opposite errors everywhere, so the error is a difference
+between the responses to the positive and the negative pulse, which the swap cannot cancel
+(doc/backend.rst). Two parts of it are measured on their own:
 
 - The pulse polarity. The pulse bench reads the rise-time error of the CANH/CANL width difference
   through one path (pulse.risetime_error_N_ns, same CI run, front end with the extracted K1):
