@@ -6,7 +6,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv tools netlist layout guard-ring lvs-kit op-check signoff test clean \
+.PHONY: all venv tools netlist layout guard-ring latchup lvs-kit op-check signoff test clean \
 	gmid predict optimise compare compare-offset compare-optimised mc-full followers-study \
 	polarity-study pair settings-study
 
@@ -32,6 +32,9 @@ layout: venv tools netlist
 
 guard-ring: venv
 	$(PYTHON) layout/checks/guard_ring.py build/gds/k1.gds --cell k1 --pair k1_pair
+
+latchup: venv
+	$(PYTHON) layout/checks/latchup.py build/gds/k1.gds --cell k1
 
 lvs-kit: venv tools layout
 	bash layout/lvs_kit.sh

@@ -454,8 +454,8 @@ included) and the voff resistor and follower at 10.03 uA each add up to 243.8 uA
 against the plan's 275 uA and the limit of 400 uA. The detector current itself is measured when the
 detector exists.
 
-Area: the two K1 as drawn (2 x 3,679.3 um2) and the plan's estimates for the rest (19,000 um2), with
+Area: the two K1 as drawn (2 x 3,757.6 um2) and the plan's estimates for the rest (19,000 um2), with
 the drawn capacitors of the charge circuit (2,655 um2 against 2,800) and of K2 (726 um2 against 800)
-in place of their estimates, add up to 26,139.6 um2 against the limit of 30,000 um2. The charge
+in place of their estimates, add up to 26,296.2 um2 against the limit of 30,000 um2. The charge
 circuit and K2 have no layout yet, so their switches and logic are still counted in the plan's
 3,000 um2 for bias, K2, logic and switches.

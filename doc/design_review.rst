@@ -248,9 +248,9 @@ Findings of the review after K1
      - high
      - Area budget with the drawn K1. Each K1 must reach 4,000 um2 before the detector is laid
        out.
-     - make layout prints the K1 size and area at every landing, 62.15 um x 59.20 um (3,679.3 um2)
-       since the K1 revision, against 9,403 um2 before, and tests/test_layout.py holds it to
-       4,000 um2. Two drawn K1 and the plan's budget for the rest sum to 26,358.6 um2 against
+     - make layout prints the K1 size and area at every landing, 62.15 um x 60.46 um (3,757.6 um2)
+       with the tie XLEFT beside XMCD, against 9,403 um2 before the K1 revision, and tests/test_layout.py holds it to
+       4,000 um2. Two drawn K1 and the plan's budget for the rest sum to 26,515.2 um2 against
        30,000 um2 (doc/frontend.rst, section Area). Step 10: area row. Not built yet.
    * - R18
      - At 5 CPU-seconds an offset run, the offset rows and their fault run alone take 20

@@ -488,11 +488,11 @@ offset is 0.00 to 0.17 mV (CI run of commit ac39153).
 Area
 ----
 
-The drawn K1 is 62.15 um by 59.20 um (3,679.3 um2, make layout), within the 4,000 um2 that the plan
+The drawn K1 is 62.15 um by 60.46 um (3,757.6 um2, make layout), within the 4,000 um2 that the plan
 allows each K1. The front end is sized to the plan's budget: the two cap_cmim of the differentiators
 are 1,328 um2 of plate (budget 1,400), the two rppd 1,110 um2 of body (budget 1,100) and the voff
-cap_cmim 1,329 um2 (budget 1,400). With two drawn K1 (7,358.6 um2) and the plan's budget for the rest
-(19,000 um2), the detector sums to 26,358.6 um2 against the 30,000 um2 limit (finding R17), against
+cap_cmim 1,329 um2 (budget 1,400). With two drawn K1 (7,515.2 um2) and the plan's budget for the rest
+(19,000 um2), the detector sums to 26,515.2 um2 against the 30,000 um2 limit (finding R17), against
 37,806 um2 with the K1 of commit 5edd839.
 
 CPU time

@@ -164,10 +164,10 @@ Layout
 
 The layout is drawn by layout/k1.py from the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, ptap1,
 ntap1), with every size read from design/sizes.toml and every net from netlist/k1.spice. The cell is
-62.15 um x 59.20 um (3,679.3 um2), as make layout prints it, against 93.26 um x 100.83 um (9,403
-um2) before this revision and the 4,000 um2 that each K1 must reach before the detector is laid out.
-Two K1 and the plan's area budget for the rest of the detector (19,000 um2 without the two K1) sum
-to 26,358.6 um2 against the 30,000 um2 limit of the area row, which the detector layout will
+62.15 um x 60.46 um (3,757.6 um2), as make layout prints it, against 93.26 um x 100.83 um (9,403
+um2) before the K1 revision and the 4,000 um2 that each K1 must reach before the detector is laid
+out. Two K1 and the plan's area budget for the rest of the detector (19,000 um2 without the two K1)
+sum to 26,515.2 um2 against the 30,000 um2 limit of the area row, which the detector layout will
 measure.
 The rows, the channel router and the PCell, tap, ring and resistor helpers are in layout/common.py,
 which the later cells share. layout/k1.py holds K1's floorplan, its pair cell and its net order.
@@ -182,7 +182,8 @@ which the later cells share. layout/k1.py holds K1's floorplan, its pair cell an
    * - folded
      - the pmos devices in one n-well with its ntap1 column, then the mirror XM13 to XM16
    * - bias
-     - XMCD, the bias cell, XMOS, the flip switches, the power-down devices and the output nmos
+     - the ptap1 column XLEFT, XMCD, the ptap1 column XUPPER, the bias cell, XMOS, the flip
+       switches, the power-down devices and the output nmos
    * - loads
      - XR1 and XR2, lying along the row
    * - references
@@ -205,12 +206,14 @@ stops when one cannot be kept:
   and m1, and o3 and out keep a track away from x1 and x2.
 
 The first layout coupled 7.26 fF of wiring between t1 and ibias, and the extracted netlist of this
-layout has 0.14 fF between them (signoff's extraction in the CI run of commit ac39153). The third rule
+layout has 0.14 fF between them (signoff's extraction, ``signoff run signoff/detector.toml --only
+drc,lvs,pex``, run on this layout when XLEFT was added; 365.3 fF of wiring in all). The third rule
 came from the first draw of this layout, in which o2 and o3 ran on adjacent tracks and risers and
 coupled 14.5 fF. That capacitance bridges the first output inverter, and the extracted delay rose
-from 26.7 ns to 35.8 ns at tt (a sign-off run by hand on that draw). With the rule it is 2.7 fF, and the delay is below that of the
-earlier layout (section Delay). x1 carries more wiring than x2 (36.2 fF against 28.3 fF, mostly to
-vss), because its track runs the whole width of the channel. Both K1 cells are drawn alike, and the
+from 26.7 ns to 35.8 ns at tt (a sign-off run by hand on that draw). With the rule it is 2.8 fF in
+the same extraction, and the delay is below that of the earlier layout (section Delay). x1 carries
+more wiring than x2 (35.9 fF against 28.4 fF, of which 18.5 fF and 5.9 fF to vss, same extraction),
+because its track runs the whole width of the channel. Both K1 cells are drawn alike, and the
 wiring does not depend on the polarity of the pulse.
 
 The schematic carries the substrate and the n-well as nets of their own, sub and nwell, tied to vss
@@ -220,6 +223,17 @@ one ptap1 in the kit's LVS, so its entry in design/sizes.toml is the rectangle w
 and perimeter. layout/lvs_kit.sh feeds the kit a converted copy of the schematic, because the kit's
 reader builds devices only from M and R cards, and because the kit's deck reads a bent rppd w longer
 than the PCell's l.
+
+Every part of every N+Activ outside the n-well lies within 20 um of a substrate tie, as latch-up
+rule LU.b of the SG13G2 Layout Rules (section 7.2) asks. The kit's KLayout deck flags an N+Activ
+shape only when no part of it comes within 20 um of a tie, so signoff's DRC passes a shape of
+which one end is near a tie and the other far. layout/checks/latchup.py (make latchup, run in CI)
+measures every part, to within 0.036 um, and fails above 20 um. The 100 um2 of XMCD are two units
+of 11.06 um x 5 um, 22.47 um in all, so one tie column at one end leaves the other end 22.8 um away.
+The ptap1 columns XLEFT and XUPPER stand at the two ends of XMCD, and the farthest N+Activ point of
+K1 is 15.88 um from a tie, at the right end of XM6, the last device of the input row (make latchup
+on this layout). The fault bias_tap_moved moves XLEFT beside XUPPER, and make latchup reports
+22.82 um at the left end of XMCD.
 
 Response to pulse polarity
 --------------------------

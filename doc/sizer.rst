@@ -619,7 +619,7 @@ present load term (section Predictions). The study placed the offset on its 1.5 
 with the earlier load term, which reads 4% below the present one at ss_hot for design/sizes.toml,
 and the present prediction reads 2% below the 200-sample run at ss_hot (section Compare). The
 optimised K1 would therefore exceed the 1.5 mV to which K1 is sized (finding R8). The 158 um2 of
-active area that it saves are 4% of the drawn cell (3,679 um2), whose area is set by placement and
+active area that it saves are 4% of the drawn cell (3,758 um2), whose area is set by placement and
 routing as much as by the gates. The delays at tt were run with ``signoff sim ... delay
 --schematic`` during the K1 revision on both netlists. The first study's optimised K1 was faster at
 every corner (12.4 to 15.8 ns rising against 16.8 to 20.8 ns, run on commit 74a1c8e).

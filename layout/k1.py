@@ -27,7 +27,7 @@ FLOOR = [
     Row("folded", ["XM9", "XM11", "XMPB", "XMPC", "XMK3", "XMK4", "XWELL", "XMFP", "XMPDP", "XMO1P", "XMO2P",
                    "XM12", "XM10", "XM15", "XM13", "XMIDDLE", "XM14", "XM16"],
         sides={"gate": UP, "*": DOWN}, mirror=True),
-    Row("bias", ["XMCD", "XUPPER", "XMBC", "XMBB", "XMNP1", "XMNP2", "XMOS", "XMS1", "XMS2", "XMFN",
+    Row("bias", ["XLEFT", "XMCD", "XUPPER", "XMBC", "XMBB", "XMNP1", "XMNP2", "XMOS", "XMS1", "XMS2", "XMFN",
                  "XMK1", "XMK2", "XMK5", "XMPDN", "XMO1N", "XMO2N"],
         sides={"*": DOWN}),
     Row("loads", [("XR1", "XR2")], sides={"*": DOWN}),

@@ -59,5 +59,6 @@ XRING vss sub ptap1 w=87.42u l=0.94u
 XLOWER vss sub ptap1 w=0.78u l=6u
 XMIDDLE vss sub ptap1 w=0.78u l=5u
 XUPPER vss sub ptap1 w=0.78u l=5u
+XLEFT vss sub ptap1 w=0.78u l=5u
 XWELL vdd nwell ntap1 w=0.78u l=8u
 .ends

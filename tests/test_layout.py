@@ -143,6 +143,13 @@ def test_guard_ring_closed(nominal):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+def test_latchup_rule_met(nominal):
+    check = ROOT / "layout" / "checks" / "latchup.py"
+    result = subprocess.run([sys.executable, str(check), str(nominal)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.startswith("LU.b met: 0 of ")
+
+
 def test_half_width_input_device_follows_sizes(tmp_path, write_sizes):
     sizes = write_sizes({"mos.m1.w": 5})
     layout = read(build(tmp_path, sizes))

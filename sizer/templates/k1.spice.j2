@@ -59,5 +59,6 @@ XRING vss sub ptap1 w={{ tap.ring.w }}u l={{ tap.ring.l }}u
 XLOWER vss sub ptap1 w={{ tap.lower.w }}u l={{ tap.lower.l }}u
 XMIDDLE vss sub ptap1 w={{ tap.middle.w }}u l={{ tap.middle.l }}u
 XUPPER vss sub ptap1 w={{ tap.upper.w }}u l={{ tap.upper.l }}u
+XLEFT vss sub ptap1 w={{ tap.left.w }}u l={{ tap.left.l }}u
 XWELL vdd nwell ntap1 w={{ tap.well.w }}u l={{ tap.well.l }}u
 .ends

@@ -279,6 +279,10 @@ l = 5
 w = 29.7
 l = 0.78
 
+[tap.left]
+w = 0.78
+l = 5
+
 [tap.well]
 w = 33.66
 l = 1
