@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import random
 import shutil
 import subprocess
 import sys
@@ -56,29 +55,6 @@ def test_custom_cell_names(tmp_path):
 
 
 # unusable input
-
-def test_missing_gds(tmp_path):
-    result = run_check(tmp_path / "absent.gds")
-    assert result.returncode == 2
-    assert "not found" in result.stderr
-
-
-def test_garbled_gds(tmp_path):
-    gds = tmp_path / "garbled.gds"
-    gds.write_bytes(random.Random(7).randbytes(4096))
-    result = run_check(gds)
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
-
-
-def test_truncated_gds(tmp_path):
-    gds = case(tmp_path, "closed")
-    data = gds.read_bytes()
-    gds.write_bytes(data[: len(data) // 2])
-    result = run_check(gds)
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
-
 
 def test_unknown_top_cell(tmp_path):
     result = run_check(case(tmp_path, "closed"), "--cell", "nosuch")

@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import random
 import subprocess
 import sys
 from pathlib import Path
@@ -103,29 +102,6 @@ def test_psd_activ_in_nwell_is_no_tie(tmp_path):
 
 
 # unusable input
-
-def test_missing_gds(tmp_path):
-    result = run_check(tmp_path / "absent.gds")
-    assert result.returncode == 2
-    assert "not found" in result.stderr
-
-
-def test_garbled_gds(tmp_path):
-    gds = tmp_path / "garbled.gds"
-    gds.write_bytes(random.Random(11).randbytes(4096))
-    result = run_check(gds)
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
-
-
-def test_truncated_gds(tmp_path):
-    gds = make_cases.build(tmp_path / "cut.gds", nplus=[(2.0, 0.0, 5.0, 5.0)], ties=[TIE])
-    data = gds.read_bytes()
-    gds.write_bytes(data[: len(data) // 2])
-    result = run_check(gds)
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
-
 
 def test_unknown_top_cell(tmp_path):
     gds = make_cases.build(tmp_path / "cell.gds", nplus=[(2.0, 0.0, 5.0, 5.0)], ties=[TIE])

@@ -2,45 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
+from gds_input import SetupError, db, find_cell, layer_region, load_layout
 
 # sg13g2 layer/datatype pairs (sg13g2.lyp)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
-
-
-class SetupError(Exception):
-    pass
-
-
-def load_layout(path):
-    if not path.is_file():
-        raise SetupError(f"GDS file not found: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SetupError(f"cannot read GDS {path}: {error}")
-    return layout
-
-
-def find_cell(layout, name, role):
-    cell = layout.cell(name)
-    if cell is None:
-        raise SetupError(f"{role} cell {name} not found in the GDS")
-    return cell
-
-
-def layer_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def pair_placements(layout, top, pair):

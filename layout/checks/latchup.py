@@ -14,10 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
+from gds_input import SetupError, find_cell, layer_region, load_layout
 
 # sg13g2 layer/datatype pairs (sg13g2.lyp)
 ACTIV = (1, 0)
@@ -27,28 +24,6 @@ NWELL = (31, 0)
 LIMIT_UM = 20.0
 STEP_UM = 0.05
 CHUNK = 20000
-
-
-class SetupError(Exception):
-    pass
-
-
-def load_layout(path):
-    if not path.is_file():
-        raise SetupError(f"GDS file not found: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SetupError(f"cannot read GDS {path}: {error}")
-    return layout
-
-
-def layer_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def regions(layout, cell):
@@ -130,9 +105,7 @@ def main(argv=None):
 
     try:
         layout = load_layout(args.gds)
-        cell = layout.cell(args.cell)
-        if cell is None:
-            raise SetupError(f"top cell {args.cell} not found in the GDS")
+        cell = find_cell(layout, args.cell, "top")
         met, lines = check(layout, cell)
     except SetupError as error:
         print(f"latch-up error: {error}", file=sys.stderr)
